@@ -14,9 +14,11 @@ XMCS SUP CKB VDDA VDDA sg13_lv_pmos w=1u l=1u
 XMT TAIL VBP SUP VDDA sg13_lv_pmos w=40.8u l=8u ng=68
 
 * input pair
-* w/l = 4 keeps it in weak inversion, and 1 um2 keeps the input near 3 fF
-XMIP P INP TAIL VDDA sg13_lv_pmos w=2u l=0.5u
-XMIN Q INN TAIL VDDA sg13_lv_pmos w=2u l=0.5u
+* Thick oxide, because an lv gate of 1 um2 leaks 1.5 to 3.7 pA at ff and 70 C, which walks
+* the 86 fF hold nodes by 2 mV a cycle. Bulk on the tail and w/l = 20 keep |vgs| near
+* 0.48 V at ss and 0 C, leaving 0.1 V for the tail at 1.08 V. About 11 fF of input.
+XMIP P INP TAIL TAIL sg13_hv_pmos w=10u l=0.5u ng=2
+XMIN Q INN TAIL TAIL sg13_hv_pmos w=10u l=0.5u ng=2
 
 * integration capacitors, about 24 fF each
 XCP P VSS cap_cmim w=4u l=4u
@@ -30,6 +32,9 @@ XMLM OUTP OUTN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 
 * reset to vss
 * l = 1u keeps the leakage in evaluation near 1% of the tail at ff and 70 C
+* The tail is reset too. Left floating, it decayed from the last decision's level and
+* coupled that history into X and XR through the pair's gate and well capacitance.
+XMRT TAIL CKB VSS VSS sg13_lv_nmos w=0.3u l=1u
 XMRP P CKB VSS VSS sg13_lv_nmos w=0.3u l=1u
 XMRQ Q CKB VSS VSS sg13_lv_nmos w=0.3u l=1u
 XMRON OUTN CKB VSS VSS sg13_lv_nmos w=0.3u l=1u

@@ -88,7 +88,16 @@ xcomparator VDDA VSS X XR CK OUTP OUTN VBP
 + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMQ comparator_core
 
 * decision latch
-* nor2 rather than nand2 because the pmos-input strongarm rests with both outputs low
-xlatch_set QB OUTP CMP VDDD VSS sg13g2_nor2_1
-xlatch_reset CMP OUTN QB VDDD VSS sg13g2_nor2_1
+xlatch VDDD VSS OUTP OUTN CMP decision_latch
 .ends jurel_gauge
+
+* OUTP and OUTN each see one inverter input, the same whatever the latch holds. A latch
+* gate on OUTP loaded it by its own state and gave the comparator a memory.
+.subckt decision_latch VDDD VSS OUTP OUTN CMP
+xbuffer_p SETB OUTP VDDD VSS sg13g2_inv_1
+xbuffer_n RESETB OUTN VDDD VSS sg13g2_inv_1
+
+* nand2 on the inverted outputs, which rest high while the strongarm resets to vss
+xlatch_set CMP SETB QB VDDD VSS sg13g2_nand2_1
+xlatch_reset QB RESETB CMP VDDD VSS sg13g2_nand2_1
+.ends decision_latch
