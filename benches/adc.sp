@@ -1,4 +1,4 @@
-whole adc with its controller, calibration and five dc inputs twice each
+whole adc with its controller, calibration and five dc inputs
 .include ../cells/jurel_gauge.spice
 
 * charge tolerance a tenth of the default
@@ -18,12 +18,12 @@ rref refsource vref 200
 
 * input
 * The controller ends its calibration at clock edge 62 and samples on edge 64 + 16 n.
-* Each new level is applied at edge 13 of a conversion, in the lsb search, where
-* neither the plates nor the buses take charge from vin.
-.param step1={phase + 92.5*period}
-.param step2={phase + 124.5*period}
-.param step3={phase + 156.5*period}
-.param step4={phase + 188.5*period}
+* Each new level is applied at edge 13 of the conversion before, in the lsb search,
+* where neither the plates nor the buses take charge from vin.
+.param step1={phase + 76.5*period}
+.param step2={phase + 92.5*period}
+.param step3={phase + 108.5*period}
+.param step4={phase + 124.5*period}
 .param edge=1u
 vinsource insource 0 pwl(0 0.05 {step1} 0.05 {step1+edge} 0.27 {step2} 0.27 {step2+edge} 0.50
 + {step3} 0.50 {step3+edge} 0.73 {step4} 0.73 {step4+edge} 0.95)
@@ -72,10 +72,12 @@ xadc vdda vddd 0 vref vin cmp
 set num_threads=1
 * keep the time-step control of the analog blocks, which xspice devices would tighten
 set xtrtol=7
-save v(vdda) v(vddd) v(resetsource) v(insource) v(refsource) v(dsample) v(code7) v(code6) v(code5) v(code4)
-+ v(code3) v(code2) v(code1) v(code0) v(doneout) v(caldoneout) i(vdda) i(vrefsource)
-+ v(xadc.x) v(xadc.xr) v(cmp)
-tran 1u 14m 0 20u
+save v(vdda) v(vddd) v(resetsource) v(insource) v(refsource) v(dsample) v(dck) v(code7) v(code6)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(doneout) v(caldoneout) i(vdda)
++ v(xadc.outp) v(xadc.outn) i(vrefsource)
+
+* 100 ns steps at most, so the latch regenerates near balance (Design failures, latch regeneration)
+tran 1u 9.2m 0 100n
 
 * calibration
 let cycle = 62.5u
@@ -83,9 +85,30 @@ meas tran reset_release when v(resetsource)=0.6 rise=1
 meas tran calibrated when v(caldoneout)=0.6 rise=1
 echo "adc_calibration $&reset_release $&calibrated $&cycle"
 
+* every decision, read on the clock edge that ends a firing
+* One latch output must be within 10% of each rail when the controller reads it.
+let high = 0.9*v(vdda)[0]
+let low = 0.1*v(vdda)[0]
+let above = v(dck) gt 0.6
+let points = length(above)
+let falling = above[0,points - 2] gt above[1,points - 1]
+let reads = mean(falling)*(points - 1)
+let unsettled_reads = 0
+let index = 1
+while index le reads
+  meas tran fired when v(dck)=0.6 fall=$&index
+  let before = fired - 50n
+  meas tran outp find v(xadc.outp) at=$&before
+  meas tran outn find v(xadc.outn) at=$&before
+  let settled = (outp ge high and outn le low) or (outn ge high and outp le low)
+  let unsettled_reads = unsettled_reads + 1 - settled
+  let index = index + 1
+end
+print reads unsettled_reads
+
 * every conversion after calibration
 let index = 1
-while index le 10
+while index le 5
   meas tran sampled when v(dsample)=0.6 fall=$&index td=$&calibrated
   meas tran finished when v(doneout)=0.6 rise=$&index
   let read = finished + cycle/4
@@ -107,12 +130,13 @@ while index le 10
   let index = index + 1
 end
 
-* analog power over nine conversions
+* analog power over the four conversion periods between the first and last results
+let power_conversions = 4
 let last = finished
 meas tran analog_current avg i(vdda) from=$&first to=$&last
 meas tran reference_current avg i(vrefsource) from=$&first to=$&last
 let power_nw = -1e9 * (analog_current * v(vdda)[0] + reference_current * v(refsource)[0])
-echo "power_nw = $&power_nw"
+print power_nw power_conversions
 .endc
 
 .end

@@ -5,13 +5,15 @@ import re
 import sys
 from pathlib import Path
 
-CONVERSIONS = 10
+CONVERSIONS = 5
 BITS = 8
 LOW, HIGH = 0.3, 0.7
 
 
 class BadRecord(Exception):
-    pass
+    def __init__(self, message, found=None):
+        super().__init__(message)
+        self.found = found or {}
 
 
 def numbers(line, count):
@@ -36,7 +38,7 @@ def logic_level(volts, supply):
 
 
 def read(text):
-    """(conversions, calibration): conversions as (vin, vref, code), calibration as (release, done, period)."""
+    """(conversions, calibration): conversions as (vin, vref, code), calibration as (release, done, period) or None."""
     conversions, calibration = [], None
     for line in text.splitlines():
         if line.startswith("adc_conversion"):
@@ -49,10 +51,6 @@ def read(text):
             if calibration:
                 raise BadRecord("two calibration records")
             calibration = tuple(numbers(line, 3))
-    if len(conversions) != CONVERSIONS:
-        raise BadRecord(f"{len(conversions)} conversions recorded, {CONVERSIONS} expected")
-    if not calibration:
-        raise BadRecord("no calibration record")
     return conversions, calibration
 
 
@@ -61,26 +59,41 @@ def error_lsb(vin, vref, code):
 
 
 def figures(text):
-    conversions, (release, done, period) = read(text)
-    if not (period > 0 and done > release):
-        raise BadRecord(f"calibration ends at {done:g} s, before its release at {release:g} s, or the period is {period:g} s")
+    """Every figure that the record holds; BadRecord, carrying those figures, when it is incomplete."""
+    conversions, calibration = read(text)
+    found = {}
+    if calibration:
+        release, done, period = calibration
+        if not (period > 0 and done > release):
+            raise BadRecord(f"calibration ends at {done:g} s, before its release at {release:g} s, or the period is {period:g} s")
+        found["cal_cycles"] = (done - release) / period
     errors = [error_lsb(*conversion) for conversion in conversions]
-    found = {f"code_{index}": code for index, (_, _, code) in enumerate(conversions, 1)}
+    found |= {f"code_{index}": code for index, (_, _, code) in enumerate(conversions, 1)}
     found |= {f"error_{index}_lsb": error for index, error in enumerate(errors, 1)}
+    if not calibration:
+        raise BadRecord("no calibration record", found)
+    if len(conversions) != CONVERSIONS:
+        raise BadRecord(f"{len(conversions)} conversions recorded, {CONVERSIONS} expected", found)
     found["max_error_lsb"] = max(map(abs, errors))
-    found["cal_cycles"] = (done - release) / period
     return found
+
+
+def report(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else __import__("os").environ["SIGNOFF_DIR"])
     try:
-        found = figures((folder / "run.log").read_text(errors="replace"))
-    except (OSError, BadRecord) as error:
+        report(figures((folder / "run.log").read_text(errors="replace")))
+    except OSError as error:
         print(f"adc_figures: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    except BadRecord as error:
+        report(error.found)
+        print(f"adc_figures: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,15 +1,27 @@
 comparator offset before and after the trim search
+.include ../cells/jurel_gauge.spice
 
-* supplies and reference
+* one comparison from reset
+.param edge=10n
+.param track=0.2u
+.param open=2.2u
+.param fire=3u
+.param settle=25u
+.csparam stop={fire + settle}
+
+* The latch regenerates in tens of ns, so the step is held to this through the whole
+* transient. Longer steps damp the regeneration near balance. Halved, it moved no
+* threshold by more than 0.04 mV at any corner.
+.csparam maxstep=50n
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vrefsource 0 {vref}
 rref vrefsource vref 200
 
-* controller outputs through kit buffers on the logic supply
-* one close cycle with SAMPLE high, then one open cycle with CK high in its second half
-vsample sampledrive 0 pulse({vdd} 0 62.5u 10n 10n 62.49u 125u)
-vclock clockdrive 0 pulse(0 {vdd} 93.75u 10n 10n 31.24u 125u)
+* track from a rising edge, which the gate booster needs, then open and fire
+vsample sampledrive 0 pwl(0 0 {track} 0 {track + edge} {vdd} {open} {vdd} {open + edge} 0)
+vclock clockdrive 0 pwl(0 0 {fire} 0 {fire + edge} {vdd})
 xdrive_sample sample sampledrive vddd 0 sg13g2_buf_1
 xdrive_ck ck clockdrive vddd 0 sg13g2_buf_1
 
@@ -43,105 +55,104 @@ xload15 x 0 cap_cmim w=1.8u l=1.8u
 xload16 x 0 cap_cmim w=1.8u l=1.8u
 xloadwire x 0 cparasitic c=6f
 
-* sampling switches, replica hold node and common mode
 xsample vdda 0 vref sample x xr 0 vcm sample_switch
 
-* comparator, its bias and the decision latch
-* The offset is found with a dc source in series with the comparator's X input, set before
-* each transient, so it reads as an offset of the comparator and never as a step on a held node.
+* The offset is a dc source in series with the comparator's X input, set before each
+* transient, so it reads as an offset of the comparator and never as a step on a held node.
 voffset inp x 0
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp xr ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
-xlatch_set qb outp cmp vddd 0 sg13g2_nor2_1
-xlatch_reset cmp outn qb vddd 0 sg13g2_nor2_1
+xlatch vddd 0 outp outn cmp decision_latch
+
+* operating point with the switches open and x and xr held at vcm
+* With SAMPLE high the booster's pump and gate float at the operating point, which failed
+* at ss_cold and fell back to a transient one with vcm 150 mV low. The latch is set, because
+* a balanced nand latch is a valid operating point.
+.ic v(x)={vref/2} v(xr)={vref/2} v(cmp)=0
 
 .control
-* state is kept in the const plot, which every transient's plot can read
-save outp outn
+option noinit
+save outp outn cmp
 setplot const
 let high = @vdda[dc]
-let period = 125u
+let unsettled_reads = 0
+let decided = 0
 
-* offset at the reset code 1000000, by bisection
+* Every phase below runs one transient a comparison and reads it at its end. The read is
+* sound when the transient got there and OUTP, OUTN and CMP sit within 10% of their rails.
+let phase = 0
 let lower = -128m
 let upper = 128m
+let steps = 8
 let step = 0
-while step lt 8
-  let middle = (lower + upper)/2
-  alter voffset dc = $&middle
-  tran 5u $&period
-  let last = mean(time le period - 1u)*length(time) - 1
-  let decided = v(outp)[last] gt v(outn)[last]
-  set decided = "$&decided"
-  setplot const
-  if $decided
-    let upper = middle
-  else
-    let lower = middle
-  end
-  let step = step + 1
-end
-
-* positive when the comparator favours OUTP with X and XR both sampled from VCM
-let offset_before_mv = -1e3*(lower + upper)/2
-echo "offset_before_mv = $&offset_before_mv"
-
-* trim search, MSB first, three votes a bit and seven for the last two
-alter voffset dc = 0
+let bit = 6
 let trim = vector(7)*0
 let trim[6] = 1
-let bit = 6
-while bit ge 0
-  let votes = 3
-  if bit lt 2
-    let votes = 7
-  end
-  let duration = votes*period
-  tran 5u $&duration
-  let ones = 0
-  let vote = 1
-  while vote le votes
-    let last = mean(time le vote*period - 1u)*length(time) - 1
-    let ones = ones + (v(outp)[last] gt v(outn)[last])
-    let vote = vote + 1
-  end
-  set ones = "$&ones"
-  setplot const
-  let trim[bit] = $ones lt (votes + 1)/2
-  let level = trim[bit]*high
-  alter vtrim$&bit dc = $&level
-  if bit gt 0
-    let next = bit - 1
-    let trim[next] = 1
-    alter vtrim$&next dc = $&high
-  end
-  let bit = bit - 1
-end
-alter vtrimq dc = $&high
-let trim_code = 64*trim[6] + 32*trim[5] + 16*trim[4] + 8*trim[3] + 4*trim[2] + 2*trim[1] + trim[0]
-echo "trim_code = $&trim_code"
-
-* residual with the found code and the quarter leg on
-let lower = -16m
-let upper = 16m
-let step = 0
-while step lt 9
+while phase lt 3
   let middle = (lower + upper)/2
-  alter voffset dc = $&middle
-  tran 5u $&period
-  let last = mean(time le period - 1u)*length(time) - 1
-  let decided = v(outp)[last] gt v(outn)[last]
-  set decided = "$&decided"
-  setplot const
-  if $decided
-    let upper = middle
-  else
-    let lower = middle
+  if phase eq 1
+    let middle = 0
   end
-  let step = step + 1
+  alter voffset dc = $&middle
+  tran 10n $&stop 0 $&maxstep
+
+  let last = length(time) - 1
+  let finished = time[last] gt 0.999*stop
+  let outp_last = v(outp)[last]
+  let outn_last = v(outn)[last]
+  let cmp_last = v(cmp)[last]
+  let outp_won = outp_last ge 0.9*high & outn_last le 0.1*high & cmp_last ge 0.9*high
+  let outn_won = outn_last ge 0.9*high & outp_last le 0.1*high & cmp_last le 0.1*high
+  let const.unsettled_reads = const.unsettled_reads + 1 - finished*(outp_won + outn_won)
+  let const.decided = cmp_last gt high/2
+  setplot const
+  destroy all
+
+  * trim search, MSB first, the bit under test set to 1
+  * The run is noiseless, so every vote of a bit would read the same, and one comparison
+  * stands for the three or seven votes the controller takes.
+  if phase eq 1
+    let trim[bit] = 1 - decided
+    let level = trim[bit]*high
+    alter vtrim$&bit dc = $&level
+    if bit gt 0
+      let bit = bit - 1
+      let trim[bit] = 1
+      alter vtrim$&bit dc = $&high
+    else
+      alter vtrimq dc = $&high
+      let lower = -128m
+      let upper = 128m
+      let steps = 12
+      let step = 0
+      let phase = 2
+    end
+
+  * bisection at the reset code with the quarter leg off, then for the residual with it on
+  else
+    if decided
+      let upper = middle
+    else
+      let lower = middle
+    end
+    let step = step + 1
+    if step eq steps
+      if phase eq 0
+        let offset_before_mv = -1e3*(lower + upper)/2
+        let phase = 1
+      else
+        let residual_mv = 1e3*abs(lower + upper)/2
+        let phase = 3
+      end
+    end
+  end
 end
-let residual_mv = 1e3*abs(lower + upper)/2
+
+let trim_code = 64*trim[6] + 32*trim[5] + 16*trim[4] + 8*trim[3] + 4*trim[2] + 2*trim[1] + trim[0]
+echo "offset_before_mv = $&offset_before_mv"
+echo "trim_code = $&trim_code"
 echo "residual_mv = $&residual_mv"
+echo "unsettled_reads = $&unsettled_reads"
 .endc
 .end

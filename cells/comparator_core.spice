@@ -5,13 +5,17 @@
 XMCKN CKB CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMCKP CKB CK VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
-* clocked supply of the tail and every trim leg
+* clocked supply of every trim leg
 * l = 1u holds its leakage in reset near 0.1 nA at ff and 70 C, which the reset devices sink
 XMCS SUP CKB VDDA VDDA sg13_lv_pmos w=1u l=1u
 
 * tail, 68 units
 * unit is 0.6u by 8u; the ratio to the unit legs sets the 2.5 mV step
-XMT TAIL VBP SUP VDDA sg13_lv_pmos w=40.8u l=8u ng=68
+* The tail is not clocked. In reset its current flows through the pair into the reset
+* devices, so TAIL rests at its operating level and the pair conducts from the clock edge,
+* together with the legs. A clocked tail took 7 us to lift TAIL and its well, and the
+* legs alone decided before the pair turned on.
+XMT TAIL VBP VDDA VDDA sg13_lv_pmos w=40.8u l=8u ng=68
 
 * input pair
 * Thick oxide, because an lv gate of 1 um2 leaks 1.5 to 3.7 pA at ff and 70 C, which walks
@@ -32,9 +36,6 @@ XMLM OUTP OUTN VSS VSS sg13_lv_nmos w=0.5u l=0.2u
 
 * reset to vss
 * l = 1u keeps the leakage in evaluation near 1% of the tail at ff and 70 C
-* The tail is reset too. Left floating, it decayed from the last decision's level and
-* coupled that history into X and XR through the pair's gate and well capacitance.
-XMRT TAIL CKB VSS VSS sg13_lv_nmos w=0.3u l=1u
 XMRP P CKB VSS VSS sg13_lv_nmos w=0.3u l=1u
 XMRQ Q CKB VSS VSS sg13_lv_nmos w=0.3u l=1u
 XMRON OUTN CKB VSS VSS sg13_lv_nmos w=0.3u l=1u

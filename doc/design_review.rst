@@ -107,3 +107,72 @@ row says so and the item is on the pending list.
        seven votes. The 29 comparisons of two cycles end at cycle 61.
      - Controller testbench; cal_cycles row. The calibration run with sampled kT/C noise is
        not built (pending).
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed against its own runs. Each case was re-run in the project
+before it was fixed, and each is now covered by a row of the project's configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - fatal
+     - Every bench that reads a decision. With a 1 us step and gear, OUTP and OUTN sat at
+       0.21 V and under 1 mV apart through the whole evaluation at inputs within 1 mV of
+       balance, so the NOR latch kept its last state and decisions came from history.
+     - Every bench that reads a decision limits the step through the evaluation to a value
+       that halving shows to move the decision threshold by under 0.1 mV, and counts every
+       read taken while a latch output is more than 10% from its rail.
+     - Rows adc_reads, offset_reads and memory_reads, each at most 0. The halving runs are
+       recorded in Design failures, latch regeneration.
+   * - L2
+     - serious
+     - Comparisons 0.25 to 0.5 mV beyond the threshold alternated between OUTN and OUTP,
+       because the NOR latch loaded OUTP and OUTN by the state that it held.
+     - OUTP and OUTN each drive one kit inverter, whose outputs set a NAND2 latch, so both
+       see the same load whatever the latch holds.
+     - Row comparator_memory at every corner (memory bench, ten comparisons 0.25 mV beyond
+       the threshold on each side).
+   * - L3
+     - serious
+     - CPU time. The landed adc bench spent 124 s of CPU per simulated ms, and a 50 ns step
+       throughout made it 190 s per ms, about 44 minutes a corner for ten conversions.
+     - The adc bench converts the five inputs once each (9.2 ms in all), and the offset
+       bench runs each comparison as a short transient from the reset state, one comparison
+       a trim bit because the run is noiseless.
+     - CI's wall time and each bench's CPU time in the README.
+   * - L4
+     - serious
+     - 28 of 90 offset runs and the adc runs at tt and ss_cold stopped with timestep too small.
+     - See Design failures, timestep too small. Every run of CI must finish.
+     - Every bench of CI, at every corner.
+   * - L5
+     - serious
+     - The noise row at tt was void, because the held operating point had no input gain.
+     - The estimate is taken in the integration phase at every corner with one window
+       measure.
+     - Rows noise and core_noise at every corner.
+   * - L6
+     - minor
+     - cal_cycles and power were printed only when all ten conversions finished.
+     - The adc figures are printed as soon as what they need has been simulated, and the
+       power states the conversions that it averages.
+     - Unit tests of the adc figures; rows cal_cycles and power.
+   * - L7
+     - fatal
+     - ff_hot, a conversion of 0.05 V. X and XR drifted by up to 20 mV against each other
+       through a conversion, and each firing lifted XR by about 10 mV, so the T1 trial was
+       read the wrong way.
+     - The input pair is thick oxide, because the lv pair's gates leaked 1.5 to 3.7 pA at
+       ff and 70 C. The comparator's tail is reset with P and Q. The sign-off options set
+       gmin to 1e-15 S, because the default put about 7 pA of false leakage on the hold
+       nodes once the tail was reset.
+     - Row hold_drift at every corner (hold bench, at most 1 mV).

@@ -19,12 +19,12 @@ def record(pairs, release=1.25e-4, done=3.875e-3, period=6.25e-5):
     return "\n".join(["noise line", f"adc_calibration {release:g} {done:g} {period:g}", *lines]) + "\n"
 
 
-IDEAL = [(0.05, 12), (0.05, 12), (0.27, 69), (0.27, 69), (0.5, 128), (0.5, 128), (0.73, 186), (0.73, 186), (0.95, 243), (0.95, 243)]
+IDEAL = [(0.05, 12), (0.27, 69), (0.5, 128), (0.73, 186), (0.95, 243)]
 
 
 def test_ideal_codes_give_known_error():
     found = adc_figures.figures(record(IDEAL))
-    assert found["code_3"] == 69
+    assert found["code_2"] == 69
     assert found["error_1_lsb"] == pytest.approx(12.5 - 12.8)
     assert found["max_error_lsb"] == pytest.approx(0.5)
     assert found["cal_cycles"] == pytest.approx(60.0)
@@ -55,7 +55,7 @@ def test_calibration_length_scales_with_period():
 
 
 @pytest.mark.parametrize("text", [
-    record(IDEAL[:9]),
+    record(IDEAL[:4]),
     record(IDEAL).replace("adc_calibration", "adc_calib_missing"),
     record(IDEAL).replace(" 1.2 ", " 1.2 0.6 ", 1),
     record(IDEAL).replace("0.27", "nan", 1),
@@ -79,3 +79,19 @@ def test_command_prints_figures(tmp_path):
     done = subprocess.run([sys.executable, adc_figures.__file__, str(tmp_path)], capture_output=True, text=True)
     assert done.returncode == 0
     assert "max_error_lsb = 0.5\n" in done.stdout
+
+
+def test_incomplete_record_keeps_what_it_has():
+    with pytest.raises(adc_figures.BadRecord) as failure:
+        adc_figures.figures(record(IDEAL[:3]))
+    assert failure.value.found["cal_cycles"] == pytest.approx(60.0)
+    assert failure.value.found["code_3"] == 128
+    assert "max_error_lsb" not in failure.value.found
+
+
+def test_command_prints_partial_figures_and_fails(tmp_path):
+    (tmp_path / "run.log").write_text(record(IDEAL[:2]))
+    done = subprocess.run([sys.executable, adc_figures.__file__, str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "cal_cycles = 60\n" in done.stdout
+    assert "max_error_lsb" not in done.stdout

@@ -1,0 +1,142 @@
+comparator memory across consecutive comparisons near the threshold
+.include ../cells/jurel_gauge.spice
+
+* one comparison from reset, as in the offset bench
+.param edge=10n
+.param track=0.2u
+.param open=2.2u
+.param fire=3u
+.param settle=25u
+.csparam stop={fire + settle}
+.csparam maxstep=50n
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vref vrefsource 0 {vref}
+rref vrefsource vref 200
+
+* Both drives are pulses so that the calibration timing can be set with alter later.
+vsample sampledrive 0 pulse(0 {vdd} {track} {edge} {edge} {open - track - edge} 1)
+vclock clockdrive 0 pulse(0 {vdd} {fire} {edge} {edge} 1 2)
+xdrive_sample sample sampledrive vddd 0 sg13g2_buf_1
+xdrive_ck ck clockdrive vddd 0 sg13g2_buf_1
+
+* reset code 1000000 with the quarter leg on
+vtrim6 trim6 0 {vdd}
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vtrimq trimq 0 {vdd}
+
+* x load: the sub-dac's top plate with every plate on vss
+xload1 x 0 cap_cmim w=1.8u l=1.8u
+xload2 x 0 cap_cmim w=1.8u l=1.8u
+xload3 x 0 cap_cmim w=1.8u l=1.8u
+xload4 x 0 cap_cmim w=1.8u l=1.8u
+xload5 x 0 cap_cmim w=1.8u l=1.8u
+xload6 x 0 cap_cmim w=1.8u l=1.8u
+xload7 x 0 cap_cmim w=1.8u l=1.8u
+xload8 x 0 cap_cmim w=1.8u l=1.8u
+xload9 x 0 cap_cmim w=1.8u l=1.8u
+xload10 x 0 cap_cmim w=1.8u l=1.8u
+xload11 x 0 cap_cmim w=1.8u l=1.8u
+xload12 x 0 cap_cmim w=1.8u l=1.8u
+xload13 x 0 cap_cmim w=1.8u l=1.8u
+xload14 x 0 cap_cmim w=1.8u l=1.8u
+xload15 x 0 cap_cmim w=1.8u l=1.8u
+xload16 x 0 cap_cmim w=1.8u l=1.8u
+xloadwire x 0 cparasitic c=6f
+
+xsample vdda 0 vref sample x xr 0 vcm sample_switch
+
+voffset inp x 0
+xbias vdda 0 vbp bias_cell
+xcomparator vdda 0 inp xr ck outp outn vbp
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
+xlatch vddd 0 outp outn cmp decision_latch
+
+* operating point with the switches open, as in the offset bench
+.ic v(x)={vref/2} v(xr)={vref/2} v(cmp)=0
+
+.control
+option noinit
+save outp outn cmp
+setplot const
+let high = @vdda[dc]
+let decided = 0
+let unsettled_reads = 0
+let disagreements = 0
+
+* threshold by bisection, one transient a comparison, read at its end
+let lower = -64m
+let upper = 64m
+let step = 0
+while step lt 12
+  let middle = (lower + upper)/2
+  alter voffset dc = $&middle
+  tran 10n $&stop 0 $&maxstep
+
+  let last = length(time) - 1
+  let finished = time[last] gt 0.999*stop
+  let outp_last = v(outp)[last]
+  let outn_last = v(outn)[last]
+  let cmp_last = v(cmp)[last]
+  let outp_won = outp_last ge 0.9*high & outn_last le 0.1*high & cmp_last ge 0.9*high
+  let outn_won = outn_last ge 0.9*high & outp_last le 0.1*high & cmp_last le 0.1*high
+  let const.unsettled_reads = const.unsettled_reads + 1 - finished*(outp_won + outn_won)
+  let const.decided = cmp_last gt high/2
+  setplot const
+  destroy all
+
+  if decided
+    let upper = middle
+  else
+    let lower = middle
+  end
+  let step = step + 1
+end
+let threshold = (lower + upper)/2
+let threshold_mv = 1e3*threshold
+
+* calibration timing: one cycle of 62.5 us with SAMPLE high, then one with the switches
+* open and CK high in its second half, ten times
+alter @vsample[pulse] = [ 0 $&high 0 10n 10n 62.49u 125u ]
+alter @vclock[pulse] = [ 0 $&high 93.75u 10n 10n 31.24u 125u ]
+let period = 125u
+let duration = 10*period
+
+* ten comparisons 0.25 mV beyond the threshold on the OUTP side, then ten on the OUTN side
+* Each is read just before CK falls. A read the transient never reached counts as
+* unsettled and as a disagreement.
+foreach side 1 0
+  let level = threshold + (2*$side - 1)*0.25m
+  alter voffset dc = $&level
+  tran 10n $&duration 0 $&maxstep
+
+  let comparison = 1
+  while comparison le 10
+    let moment = comparison*period - 1n
+    let index = floor(mean(time le moment)*length(time) + 0.5) - 1
+    let reached = time[length(time) - 1] ge moment
+    let outp_read = v(outp)[index]
+    let outn_read = v(outn)[index]
+    let cmp_read = v(cmp)[index]
+    let outp_won = outp_read ge 0.9*high & outn_read le 0.1*high & cmp_read ge 0.9*high
+    let outn_won = outn_read ge 0.9*high & outp_read le 0.1*high & cmp_read le 0.1*high
+    let const.unsettled_reads = const.unsettled_reads + 1 - reached*(outp_won + outn_won)
+    let agreed = reached*((cmp_read gt high/2) eq $side)
+    let const.disagreements = const.disagreements + 1 - agreed
+    let comparison = comparison + 1
+  end
+  setplot const
+  destroy all
+end
+
+echo "threshold_mv = $&threshold_mv"
+echo "disagreements = $&disagreements"
+echo "unsettled_reads = $&unsettled_reads"
+.endc
+.end

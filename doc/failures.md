@@ -25,3 +25,15 @@ The offset bench at tt with five mismatch samples (signoff sim of the offset ben
 ## Noise window measure read the clock kick
 
 After the comparator core lost its hv devices, the noise bench printed 567 mV at tt from a negative integration window. It timed P from 20% to 60% of its final level on the first crossings, and the clock edge now kicks P past 60% before it settles and integrates. The bench now times the last crossings, and voids the run when the capacitance it finds on P is below its own 24 fF integration capacitor. At tt it still finds 1.6 fF (the held core has no input gain at its operating point), so that run is void and the row stays pending.
+
+## Hold nodes drifted through a conversion
+
+At ff_hot the lv input pair's gates leaked 1.5 pA (inversion, |vgs| = 0.4 V) to 3.7 pA (reset, source and drain at VSS) for each 2 um by 0.5 um device, by the kit's gate-current model. On the 86 fF hold nodes that is about 2 mV a cycle, and the amount depended on where each MSB trial had put X. The input pair is now sg13_hv_pmos, whose thick oxide has no gate current in the model. Its n-well is tied to the tail to hold |vgs| near 0.48 V at ss and 0 C.
+
+With the thick pair in place, X and XR still fell together by about 85 mV/ms at tt once the tail was reset to VSS. That was the simulator's gmin (1e-12 S) across the pair's gate, not a device: setting gmin to 1e-15 S in the sign-off options took the drift to 0.04 mV over a whole conversion. Every configuration now uses gmin = 1e-15.
+
+The hold bench covers both (hold_drift row, at most 1 mV). It gives 0.04, 0.06 and 0.01 mV at tt, ss_cold and ff_hot (signoff sim of the hold bench, schematic, after the tail change below).
+
+## Trim legs decided before the input pair turned on
+
+The tail was first reset to VSS with P and Q, so that no history could survive on it. The tail current then took about 7 us to lift TAIL and the pair's n-well, while the trim legs, clocked from the same edge, charged P and Q at once. At the reset code the comparator read OUTP for inputs of +40, 0 and -40 mV, and the whole-ADC run at tt read 255 for four of its five inputs. The tail current source is now on in reset as well. Its current flows through the pair into the reset devices, so TAIL rests at its operating level, the pair conducts from the clock edge together with the legs, and TAIL carries no state from the last decision. This costs the tail current (about 7 nA at tt) in reset.
