@@ -10,6 +10,10 @@ comparator memory across consecutive comparisons near the threshold
 .csparam stop={fire + settle}
 .csparam maxstep=50n
 
+* current tolerance of 10 fA, because with the default 1 pA one tt sample stopped with
+* timestep too small as the latch resolved near balance
+.option abstol=1e-14
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vrefsource 0 {vref}

@@ -14,6 +14,10 @@ comparator offset before and after the trim search
 * threshold by more than 0.04 mV at any corner.
 .csparam maxstep=50n
 
+* current tolerance of 10 fA, because with the default 1 pA one tt sample stopped with
+* timestep too small as the latch resolved near balance
+.option abstol=1e-14
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vrefsource 0 {vref}

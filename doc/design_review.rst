@@ -152,8 +152,11 @@ before it was fixed, and each is now covered by a row of the project's configura
    * - L4
      - serious
      - 28 of 90 offset runs and the adc runs at tt and ss_cold stopped with timestep too small.
-     - See Design failures, timestep too small. Every run of CI must finish.
-     - Every bench of CI, at every corner.
+     - The stops came with the lv pair, the clocked tail and long steps through the latch.
+       After those repairs one offset sample at tt still stopped as the latch resolved near
+       balance, so the offset and memory benches set the current tolerance to 10 fA. A
+       transient that stops early counts as an unsettled read.
+     - Every bench of CI, at every corner; rows offset_reads and memory_reads.
    * - L5
      - serious
      - The noise row at tt was void, because the held operating point had no input gain.
