@@ -3,9 +3,9 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_controller.sv
 
-.PHONY: all rtl sim test unit logic clean
+.PHONY: all rtl layout sim test unit logic clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sar_cosim.vvp
 
@@ -16,6 +16,12 @@ build/rtl/sar_cosim.vvp: $(RTL) rtl/sar_cosim.sv
 build/rtl/%.vvp: tests/rtl/%.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL) $<
+
+# the kit's pcells are found through KLAYOUT_PATH
+layout: build/gds/comparator_core.gds
+
+build/gds/comparator_core.gds: layout/comparator_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
@@ -32,7 +38,7 @@ logic: build/rtl/tb_sar_controller.vvp
 unit: rtl $(VENV)/bin/pytest
 	$(VENV)/bin/pytest -q tests
 
-test: unit logic
+test: unit logic layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -11,15 +11,20 @@ LAYERS = {
 }
 METAL = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50}
 
-# floorplan, in um; the P side is drawn at x < 0 and mirrored
+# floorplan in um, with the P side at x < 0 and mirrored
 COLUMN = 67.34
 TAIL_LEFT = -COLUMN / 2
 LEFT = TAIL_LEFT - 5.0 - COLUMN
-TOPS = [0.6 + 2.6 * row for row in range(9)]
-SWITCH = 24.0
-CKB_LEVEL = 31.0
+# Rows are 3.2 um apart, so each drain track (P) stays 0.85 um from the next row's source track.
+# At 2.6 um that coupling put 160 fF of wiring on P instead of 70 fF.
+PITCH = 3.2
+TOPS = [0.6 + PITCH * row for row in range(9)]
+SWITCH = TOPS[-1] + 2.6
+RING = SWITCH + 6.9
+STRIP = SWITCH + 9.0
+CKB_LEVEL = SWITCH + 7.0
 TRIMS = ["TRIM6", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TRIMQ"]
-LEVELS = {name: 31.7 + 0.7 * index for index, name in enumerate(TRIMS)}
+LEVELS = {name: CKB_LEVEL + 0.7 * (index + 1) for index, name in enumerate(TRIMS)}
 SPLIT = -38.0
 BUS = -2.5
 VBP_LEVEL = -1.3
@@ -35,7 +40,7 @@ LEGS = [
     (8, 0.0, 0.6, 16, 1, "SP0"), (8, 17.28, 0.3, 16, 1, "SPQ"),
 ]
 TRUNKS = {"SP0": 8.0, "SP6": 14.0, "SP5": 20.0, "SPQ": 25.0, "SP3": 31.0, "SP4": 37.0, "SP2": 43.0, "SP1": 56.0}
-DRAINS = (2.0, 65.0)
+DRAINS = (17.0, 28.0)
 SWITCHES = [("SP6", 4.8, 1, "TRIM6"), ("SP5", 2.4, 1, "TRIM5"), ("SP4", 1.2, 1, "TRIM4"), ("SP3", 0.6, 1, "TRIM3"),
             ("SP2", 0.3, 1, "TRIM2"), ("SP1", 0.15, 2, "TRIM1"), ("SP0", 0.15, 2, "TRIM0"), ("SPQ", 0.15, 2, "TRIMQ")]
 
@@ -69,7 +74,6 @@ def via(cell, x, y, low, high, pads=None):
 
 
 def wire(cell, layer, x, y1, y2, width=0.3):
-    """vertical wire ending 0.15 beyond both points"""
     box(cell, layer, x - width / 2, min(y1, y2) - 0.15, x + width / 2, max(y1, y2) + 0.15)
 
 
@@ -107,33 +111,36 @@ def label(layer, text, x, y):
     top.shapes(layout.layer(METAL[layer], 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
-class Device:
-    def __init__(self, cell, kind, x, y, **sizes):
-        key = (kind, *sorted(sizes.items()))
-        if key not in variants:
-            variants[key] = layout.create_cell(kind, "SG13_dev", {name: f"{value}u" if name != "ng" else str(value)
-                                                                   for name, value in sizes.items()})
-        variant = variants[key]
-        cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, y))))
+def variant(kind, **sizes):
+    key = (kind, *sorted(sizes.items()))
+    if key not in variants:
+        cell = layout.create_cell(kind, "SG13_dev", {name: str(value) if name == "ng" else f"{value}u"
+                                                     for name, value in sizes.items()})
 
         def boxes(layer):
-            found = {tuple(shape.dbbox().to_s() for _ in [0]) + (shape.dbbox(),) for shape in
-                     variant.shapes(layout.layer(*LAYERS[layer])).each()}
-            return sorted((item[1].moved(db.DVector(x, y)) for item in found), key=lambda item: item.left)
+            found = {(item.left, item.bottom, item.right, item.top) for item in
+                     (shape.dbbox() for shape in cell.shapes(layout.layer(*LAYERS[layer])).each())}
+            return [db.DBox(*corners) for corners in sorted(found)]
 
-        self.stripes = boxes("metal1")
-        self.gates = boxes("poly")
-        self.active = variant.dbbox_per_layer(layout.layer(*LAYERS["activ"])).moved(db.DVector(x, y))
-
-
-def offsets(kind, **sizes):
-    probe = Device(layout.create_cell("probe"), kind, 0, 0, **sizes)
-    return probe
+        variants[key] = cell, boxes("metal1"), boxes("poly"), cell.dbbox_per_layer(layout.layer(*LAYERS["activ"]))
+    return variants[key]
 
 
-def mirror_row(cell, left, top_edge, pieces, shared_source):
+class Device:
+    def __init__(self, cell, kind, x, y, **sizes):
+        variant_cell, stripes, gates, active = variant(kind, **sizes)
+        shift = db.DVector(x, y)
+        cell.insert(db.DCellInstArray(variant_cell.cell_index(), db.DTrans(shift)))
+        self.stripes = [item.moved(shift) for item in stripes]
+        self.gates = [item.moved(shift) for item in gates]
+        self.active = active.moved(shift)
+
+
+def mirror_row(cell, left, top_edge, pieces, shared_source, taps):
     devices = [Device(cell, "pmos", left + offset, top_edge - w / ng, w=w, l=l, ng=ng) for offset, w, l, ng in pieces]
     box(cell, "poly", left - 0.6, top_edge + 0.18, left + COLUMN + 0.6, top_edge + 0.48)
+    bottom = min(device.active.bottom for device in devices)
+    box(cell, "psd", left - 0.18, bottom - 0.3, left + COLUMN + 0.18, top_edge + 0.3)
     for end, outward in ((left, -1), (left + COLUMN, 1)):
         contact(cell, end + 0.4 * outward, top_edge + 0.33)
         box(cell, "metal1", end + 0.245 * outward, top_edge + 0.175, end + 1.355 * outward, top_edge + 0.485)
@@ -151,7 +158,8 @@ def mirror_row(cell, left, top_edge, pieces, shared_source):
             box(cell, "metal2", device.active.left, top_edge + 0.80, device.active.right, top_edge + 1.10)
     if shared_source:
         box(cell, "metal2", left, top_edge + 0.80, left + COLUMN, top_edge + 1.10)
-    box(cell, "metal2", left, top_edge - 1.25, left + COLUMN, top_edge - 0.95)
+    drains = [stripe.center().x for device in devices for stripe in device.stripes[1::2]] + list(taps)
+    track(cell, "metal2", top_edge - 1.10, min(drains), max(drains))
     return devices
 
 
@@ -169,7 +177,7 @@ def draw_side(cell):
         rows[row].append((offset, w, l, ng))
         sources[net].append(row)
     for row, pieces in rows.items():
-        mirror_row(cell, LEFT, TOPS[row], pieces, shared_source=False)
+        mirror_row(cell, LEFT, TOPS[row], pieces, shared_source=False, taps=[LEFT + x for x in DRAINS])
     gate_trunks(cell, LEFT)
 
     for offset in DRAINS:
@@ -183,9 +191,9 @@ def draw_side(cell):
     # switches, drain on the right stripe above its trunk
     sup_left = 0
     for net, w, l, trim in SWITCHES:
-        shape = offsets("pmos", w=w, l=l, ng=1)
         x_trunk = LEFT + TRUNKS[net]
-        device = Device(cell, "pmos", x_trunk - shape.stripes[1].center().x, SWITCH, w=w, l=l, ng=1)
+        x_device = x_trunk - variant("pmos", w=w, l=l, ng=1)[1][1].center().x
+        device = Device(cell, "pmos", x_device, SWITCH, w=w, l=l, ng=1)
         source, drain = device.stripes
         gate = device.gates[0]
         box(cell, "metal1", drain.left, SWITCH - 0.5, drain.right, drain.bottom)
@@ -233,13 +241,11 @@ def draw_side(cell):
     square(cell, "cont", -8.24, -15.9, 0.16)
     square(cell, "metal1", -8.24, -15.9, 0.31)
     via(cell, -8.24, -15.9, 1, 3)
-    wire(cell, "metal3", -8.24, -15.9, OUTP_LEVEL)
-    via(cell, -8.24, OUTP_LEVEL, 3, 4, pads=())
+    wire(cell, "metal3", -8.24, -15.9, OUTN_LEVEL)
     drain = latch_n.stripes[1]
     box(cell, "metal1", drain.left, drain.top, drain.right, latch_p.stripes[1].bottom)
     via(cell, drain.center().x, -15.35, 1, 3)
     wire(cell, "metal3", drain.center().x, -15.35, OUTN_LEVEL)
-    via(cell, drain.center().x, OUTN_LEVEL, 3, 4, pads=())
     via(cell, drain.center().x, -17.5, 2, 3, pads=(2,))
     source = latch_p.stripes[0]
     box(cell, "metal1", source.left, source.top, source.right, -14.3)
@@ -281,17 +287,17 @@ top.insert(db.DCellInstArray(side.cell_index(), db.DTrans(db.DTrans.M90, db.DVec
 # tail
 for row, top_edge in enumerate(TOPS):
     pieces = [(0.0, 4.8, 8, 8)] if row < 8 else [((COLUMN - 33.82) / 2, 2.4, 8, 4)]
-    mirror_row(top, TAIL_LEFT, top_edge, pieces, shared_source=True)
+    mirror_row(top, TAIL_LEFT, top_edge, pieces, shared_source=True, taps=(-5.0, 5.0))
 gate_trunks(top, TAIL_LEFT)
 track(top, "metal4", VBP_LEVEL, LEFT - 1.2, -LEFT + 1.2)
 for x in (-29.0, 29.0):
-    wire(top, "metal3", x, VBP_LEVEL, 30.9)
+    wire(top, "metal3", x, VBP_LEVEL, RING)
     via(top, x, VBP_LEVEL, 1, 3)
-    via(top, x, 30.9, 1, 3)
+    via(top, x, RING, 1, 3)
     for top_edge in TOPS:
         via(top, x, top_edge + 0.95, 2, 3, pads=())
 for x in (-5.0, 5.0):
-    wire(top, "metal3", x, -14.5, TOPS[0] - 1.10)
+    wire(top, "metal3", x, -14.5, TOPS[-1] - 1.10)
     for top_edge in TOPS:
         via(top, x, top_edge - 1.10, 2, 3, pads=())
 
@@ -313,39 +319,39 @@ track(top, "metal4", CKB_LEVEL, LEFT + COLUMN + 2.5, -(LEFT + COLUMN + 2.5))
 slots = {name: (index - 4 + (index >= 4)) * 2.6 for index, name in enumerate(TRIMS)}
 slots["CK"] = 0.0
 for name, x in slots.items():
-    nmos = Device(top, "nmos", x - 0.405, 33.0, w=0.3, l=0.13, ng=1)
-    pmos = Device(top, "pmos", x - 0.405, 34.5, w=0.6 if name == "CK" else 0.3, l=0.13, ng=1)
+    nmos = Device(top, "nmos", x - 0.405, STRIP, w=0.3, l=0.13, ng=1)
+    pmos = Device(top, "pmos", x - 0.405, STRIP + 1.5, w=0.6 if name == "CK" else 0.3, l=0.13, ng=1)
     gate = nmos.gates[0]
     box(top, "poly", gate.left, gate.top, gate.right, pmos.gates[0].bottom)
-    box(top, "poly", x - 0.5, 33.75, gate.right, 34.05)
-    square(top, "cont", x - 0.35, 33.9, 0.16)
-    square(top, "metal1", x - 0.35, 33.9, 0.31)
-    via(top, x - 0.35, 33.9, 1, 3)
+    box(top, "poly", x - 0.5, STRIP + 0.75, gate.right, STRIP + 1.05)
+    square(top, "cont", x - 0.35, STRIP + 0.9, 0.16)
+    square(top, "metal1", x - 0.35, STRIP + 0.9, 0.31)
+    via(top, x - 0.35, STRIP + 0.9, 1, 3)
     drain = nmos.stripes[1]
     box(top, "metal1", drain.left, drain.top, drain.right, pmos.stripes[1].bottom)
-    via(top, x + 0.255, 34.65, 1, 3)
-    box(top, "metal1", nmos.stripes[0].left, 32.4, nmos.stripes[0].right, nmos.stripes[0].bottom)
-    box(top, "metal1", pmos.stripes[0].left, pmos.stripes[0].top, pmos.stripes[0].right, 35.7)
+    via(top, x + 0.255, STRIP + 1.65, 1, 3)
+    box(top, "metal1", nmos.stripes[0].left, STRIP - 0.6, nmos.stripes[0].right, nmos.stripes[0].bottom)
+    box(top, "metal1", pmos.stripes[0].left, pmos.stripes[0].top, pmos.stripes[0].right, STRIP + 2.7)
     if name == "CK":
-        wire(top, "metal3", x - 0.35, 33.9, 37.2)
-        label("metal3", "CK", x - 0.35, 37.2)
-        wire(top, "metal3", x + 0.255, 34.65, CKB_LEVEL)
+        wire(top, "metal3", x - 0.35, STRIP + 0.9, STRIP + 4.2)
+        label("metal3", "CK", x - 0.35, STRIP + 4.2)
+        wire(top, "metal3", x + 0.255, STRIP + 1.65, CKB_LEVEL)
         via(top, x + 0.255, CKB_LEVEL, 3, 4, pads=())
         continue
     level = LEVELS[name]
-    wire(top, "metal3", x - 0.35, 33.9, level)
+    wire(top, "metal3", x - 0.35, STRIP + 0.9, level)
     via(top, x - 0.35, level, 3, 4, pads=())
-    wire(top, "metal3", x + 0.255, 34.65, level)
+    wire(top, "metal3", x + 0.255, STRIP + 1.65, level)
     via(top, x + 0.255, level, 3, 4, pads=())
     track(top, "metal4", level, SPLIT, x - 0.35)
     track(top, "metal4", level, x + 0.255, -SPLIT)
     label("metal4", name, SPLIT + 1.0, level)
-box(top, "nwell", -12.3, 33.9, 12.3, 36.6)
-tie(top, -12.0, 35.7, 12.0, 36.3, substrate=False)
+box(top, "nwell", -12.3, STRIP + 0.9, 12.3, STRIP + 3.6)
+tie(top, -12.0, STRIP + 2.7, 12.0, STRIP + 3.3, substrate=False)
 for x in (-11.7, 11.7):
-    via(top, x, 36.0, 1, 3)
-    wire(top, "metal3", x, 30.9, 36.0)
-    via(top, x, 30.9, 1, 3)
+    via(top, x, STRIP + 3.0, 1, 3)
+    wire(top, "metal3", x, RING, STRIP + 3.0)
+    via(top, x, RING, 1, 3)
 
 # input pair, common centroid in two rows with a shorted dummy at each end
 upper = Device(top, "pmosHV", -1.91, -10.8, w=20, l=0.5, ng=4)
@@ -379,9 +385,8 @@ for index, gate in enumerate(lower.gates):
     box(top, "poly", gate.left, bottom - depth - 0.15, gate.right, gate.bottom)
     square(top, "cont", gate.center().x, bottom - depth, 0.16)
     square(top, "metal1", gate.center().x, bottom - depth, 0.31)
-for device, y, sign in ((upper, top_edge, 1), (lower, bottom, -1)):
+for device, edge, sign in ((upper, top_edge, 1), (lower, bottom, -1)):
     for stripe, gate in ((device.stripes[0], device.gates[0]), (device.stripes[-1], device.gates[-1])):
-        edge = top_edge if sign > 0 else bottom
         box(top, "metal1", stripe.left, edge, stripe.right, edge + 0.555 * sign)
         inner = gate.center().x + 0.155 * (1 if stripe.left < 0 else -1)
         box(top, "metal1", stripe.left if stripe.left < 0 else stripe.right, edge + 0.245 * sign, inner, edge + 0.555 * sign)
@@ -400,20 +405,20 @@ ring(top, -4.2, -19.5, 4.2, -4.1, substrate=False)
 # latch cross-coupling
 track(top, "metal4", OUTP_LEVEL, -8.24, 7.65)
 track(top, "metal4", OUTN_LEVEL, -7.65, 8.24)
+for x, y in ((-8.24, OUTP_LEVEL), (7.65, OUTP_LEVEL), (-7.65, OUTN_LEVEL), (8.24, OUTN_LEVEL)):
+    via(top, x, y, 3, 4, pads=())
 label("metal4", "OUTP", 0.0, OUTP_LEVEL)
 label("metal4", "OUTN", 0.0, OUTN_LEVEL)
 
 # wells and guard rings
-box(top, "nwell", LEFT - 2.7, -1.9, -LEFT + 2.7, 31.5)
-ring(top, LEFT - 2.4, -1.6, -LEFT + 2.4, 31.2, substrate=False)
-ring(top, LEFT - 3.6, -2.8, -LEFT + 3.6, 32.4, substrate=True)
+box(top, "nwell", LEFT - 2.7, -1.9, -LEFT + 2.7, RING + 0.6)
+ring(top, LEFT - 2.4, -1.6, -LEFT + 2.4, RING + 0.3, substrate=False)
+ring(top, LEFT - 3.6, -2.8, -LEFT + 3.6, RING + 1.5, substrate=True)
 ring(top, -34.0, -20.7, 34.0, -2.2, substrate=True, sides=("bottom", "left", "right"))
 label("metal1", "VDDA", 0.0, -1.3)
 label("metal1", "VSS", 0.0, -20.4)
 label("metal4", "VBP", 0.0, VBP_LEVEL)
 
-for probe in [cell for cell in layout.each_cell() if cell.name.startswith("probe")]:
-    probe.delete()
 os.makedirs("build/gds", exist_ok=True)
 options = db.SaveLayoutOptions()
 options.write_context_info = False

@@ -51,10 +51,10 @@ Two commands do all of the set-up and checking:
 
 ```
 make sim     # whole ADC at the typical corner: prints the five codes, their errors, cal_cycles and power_nw
-make test    # builds the controller, runs the unit and logic testbenches, then signoff run on every configuration
+make test    # builds the controller and the core's layout, runs the unit and logic testbenches, then signoff run on every configuration
 ```
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3, GNU make, the IHP
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, KLayout, Python 3, GNU make, the IHP
 SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. The last line that `signoff run`
 prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list. `.ci/run` checks for these tools and calls `make test`.
@@ -99,6 +99,23 @@ A conversion takes 16 cycles.
 | 3 to 10 | four MSBs, two cycles each: tap selected and comparator fired, then decision and precharge |
 | 11 | segment ends on buses A and B, first LSB fired |
 | 12 to 14 | three LSBs, one cycle each |
+
+## Layout
+
+The comparator core is drawn by layout/comparator_core.py, a klayout.db script that places
+the kit's PCells and wires them (`make layout` writes build/gds/comparator_core.gds). The
+block is 219.4 by 63.5 um (13,933 um2). The P-side trim legs and their switches are drawn once
+and placed again mirrored for the Q side, with the 68-finger tail in the centre column. The
+thick-oxide input pair is common-centroid in two rows with a dummy at each end, inside its own
+n-well ring tied to TAIL. The integration capacitors and the latch halves are mirror images,
+and the whole array sits inside a substrate ring. The comparator_core configuration checks it
+for DRC, LVS and core_noise on the extracted netlist.
+
+The extracted core puts about 142 fF on P and Q at tt, against 55 to 74 fF in the schematic,
+mostly wiring to the leg source nets, VBP and VDDA. Its latch trips 6.9 us after the clock
+edge at tt and 15.1 us at ss_cold (noise bench of the comparator_core configuration), about
+twice the schematic's time. The whole-ADC, offset and memory benches still simulate the
+schematic core.
 
 ## Bias resistor
 
