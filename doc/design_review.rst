@@ -44,7 +44,8 @@ row says so and the item is on the pending list.
      - fatal
      - Every comparison. A PMOS-input StrongARM rests with both outputs low, which sets both
        inputs of a NAND2 latch.
-     - SR latch of two kit NOR2 cells.
+     - SR latch of kit cells that holds while both outputs rest low: first two NOR2 cells,
+       now a kit inverter on each output setting a NAND2 latch (L2).
      - adc bench: calibration and conversion both read the latch.
    * - DR5
      - serious

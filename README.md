@@ -40,7 +40,52 @@ the latch holds.
 
 ## Results
 
-RESULTS_TABLE
+The table gives every row of the specification and of the project's own configuration at
+every corner, from `bash .ci/run` on a clean clone of commit 6a8246b on 2026-12-23 (SIGNOFF
+PASS for the comparator_core configuration, SIGNOFF OPEN for jurel_gauge). Figures marked extracted come from the drawn comparator core in
+its own configuration. Every other figure is from transistor-level schematics with estimated
+wire loads and the controller's RTL in Icarus through d_cosim.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| adc_typ, whole ADC at tt | at most 1.5 LSB | 0.7 LSB | | | met |
+| adc, whole ADC at every corner | at most 1.5 LSB | 0.7 LSB | 0.7 LSB | 0.7 LSB | met |
+| cal_cycles | at most 64 cycles | 60.9 | 60.9 | 60.9 | met |
+| power at 1 kS/s, VDDA and VREF, averaged over four conversions | at most 100 nW | 66.8 nW | | | met |
+| offset, residual after calibration, 30 samples | at most 1.9 mV | 0.03 to 0.59 mV | 0.03 to 0.53 mV (29 samples) | 0.03 to 0.78 mV (29 samples) | pending, one run stops at each of ss_cold and ff_hot |
+| offset before trim, same samples | | -9.5 to 7.5 mV | -9.5 to 6.5 mV | -14.5 to 16.5 mV | |
+| noise, estimate from .noise, schematic | at most 1.0 mV | 0.71 mV | 0.95 mV | 0.72 mV | met on the schematic |
+| core_noise, estimate from .noise, extracted | at most 1.0 mV | 0.45 mV | 0.65 mV | 0.46 mV | met |
+| tap_dnl, 30 samples | at most 0.9 LSB | 0.078 LSB | 0.067 LSB | 0.085 LSB | met |
+| bias_startup | at most 100 us | 42.8 us | 57.5 us | 26.1 us | met |
+| stack_wait | at most 20 ms | 0.41 ms | 10.4 ms | 0.012 ms | met |
+| hold_drift | at most 1 mV | 0.041 mV | 0.059 mV | 0.014 mV | met |
+| adc_reads, memory_reads, unsettled decisions | 0 | 0 | 0 | 0 | met |
+| offset_reads | 0 | 0 | 0 (29 samples) | 0 (29 samples) | pending with offset |
+| comparator_memory, ten comparisons 0.25 mV beyond the threshold each side | 0 disagreements | 0 | 0 | 0 | met |
+| logic_reset, Icarus | 0 unknown outputs | 0 | | | met |
+| model_agreement, enob, logic_bench, flow rows | | not built | | | pending |
+
+The five conversions read 12, 68, 127, 186 and 242 at every corner, against ideal codes of
+12.8, 69.1, 128.0, 186.9 and 243.2. The offset row holds the extracted core, and its one
+stopped run at ss_cold (sample 8) and at ff_hot (sample 22) is described in Design failures.
+
+Time of each bench, from single-thread runs of `signoff sim` in this session, except taps,
+startup and stack_powerup, whose times are from the previous landing's CI run:
+
+| Bench | Runs in CI | Time of one run |
+|---|---|---|
+| adc | 3 | 21 min |
+| offset | 90 | 31 s |
+| memory | 3 | 67 s |
+| hold | 3 | 44 s |
+| noise | 3 and 3 extracted | 5 s |
+| taps | 90, and 90 more for the planted fault | 1 s |
+| startup | 3 | 19 s |
+| stack_powerup | 3 | 1 s |
+
+The whole of `.ci/run` for commit 6a8246b took 1820 s of wall time on 8 cores, for its first
+17 minutes alongside a run of the commit before, which took 1735 s.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in
 signoff/pending, which CI prints after every run.
