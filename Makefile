@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_controller.sv
 
-.PHONY: all rtl layout sim test unit logic clean
+.PHONY: all rtl layout sim test unit logic clean soak misuse model-linearity
 
 all: rtl layout
 
@@ -31,7 +31,8 @@ $(VENV)/bin/pytest:
 sim: rtl
 	signoff sim signoff/jurel_gauge.toml adc --corner tt
 
-# the reset test runs as signoff's logic bench
+# the controller's schedule test; signoff's logic bench runs the reset test and the
+# bench around the model (tests/rtl/logic.sh)
 logic: build/rtl/tb_sar_controller.vvp
 	vvp -n build/rtl/tb_sar_controller.vvp
 
@@ -41,6 +42,25 @@ unit: rtl $(VENV)/bin/pytest
 test: unit logic layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# runs too long for ci, results under build/outside_ci
+LONG_RUNS := signoff/outside_ci/long_runs.toml
+LONG_JOBS ?= 5
+
+soak: rtl layout
+	nice -n 10 signoff sim $(LONG_RUNS) soak --corner ss_cold --samples 5 -j $(LONG_JOBS) --out build/outside_ci/soak
+
+misuse: rtl layout
+	nice -n 10 signoff sim $(LONG_RUNS) misuse --corner tt,ff_hot -j 2 --out build/outside_ci/misuse
+
+model-linearity: layout
+	status=0; for corner in tt ss_cold ff_hot; do \
+	  nice -n 10 signoff sim $(LONG_RUNS) model_linearity --corner $$corner --samples 30 -j $(LONG_JOBS) \
+	    --out build/outside_ci/model_linearity/$$corner || status=1; \
+	done; exit $$status
+
+include make/outside_ci.mk
+include make/figures.mk
 
 clean:
 	rm -rf build

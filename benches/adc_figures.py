@@ -1,7 +1,8 @@
 """Conversion error and calibration length of the adc bench, from the lines that its deck echoes."""
 
+import argparse
 import math
-import re
+import os
 import sys
 from pathlib import Path
 
@@ -58,7 +59,7 @@ def error_lsb(vin, vref, code):
     return code + 0.5 - 2 ** BITS * vin / vref
 
 
-def figures(text):
+def figures(text, expected=CONVERSIONS):
     """Every figure that the record holds; BadRecord, carrying those figures, when it is incomplete."""
     conversions, calibration = read(text)
     found = {}
@@ -72,8 +73,8 @@ def figures(text):
     found |= {f"error_{index}_lsb": error for index, error in enumerate(errors, 1)}
     if not calibration:
         raise BadRecord("no calibration record", found)
-    if len(conversions) != CONVERSIONS:
-        raise BadRecord(f"{len(conversions)} conversions recorded, {CONVERSIONS} expected", found)
+    if len(conversions) != expected:
+        raise BadRecord(f"{len(conversions)} conversions recorded, {expected} expected", found)
     found["max_error_lsb"] = max(map(abs, errors))
     return found
 
@@ -84,9 +85,15 @@ def report(found):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else __import__("os").environ["SIGNOFF_DIR"])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--conversions", type=int, default=CONVERSIONS)
+    options = parser.parse_args(argv[1:])
+    if not options.folder:
+        print("adc_figures: no run folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 1
     try:
-        report(figures((folder / "run.log").read_text(errors="replace")))
+        report(figures((Path(options.folder) / "run.log").read_text(errors="replace"), options.conversions))
     except OSError as error:
         print(f"adc_figures: {error}", file=sys.stderr)
         return 1

@@ -44,7 +44,7 @@ xsample vdda 0 vref sample x xr 0 vcm sample_switch
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 x xr ck outp outn vbp
 + vdda 0 0 0 0 0 0 vdda comparator_core
-xlatch vddd 0 outp outn cmp decision_latch
+xlatch vdda vddd 0 outp outn cmp decision_latch
 
 .control
 save v(x) v(xr) v(outp) v(outn) v(ck)

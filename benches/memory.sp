@@ -60,7 +60,7 @@ voffset inp x 0
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp xr ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
-xlatch vddd 0 outp outn cmp decision_latch
+xlatch vdda vddd 0 outp outn cmp decision_latch
 
 * operating point with the switches open, as in the offset bench
 .ic v(x)={vref/2} v(xr)={vref/2} v(cmp)=0

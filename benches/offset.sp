@@ -67,7 +67,7 @@ voffset inp x 0
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp xr ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
-xlatch vddd 0 outp outn cmp decision_latch
+xlatch vdda vddd 0 outp outn cmp decision_latch
 
 * operating point with the switches open and x and xr held at vcm
 * With SAMPLE high the booster's pump and gate float at the operating point, which failed
@@ -85,10 +85,12 @@ let decided = 0
 
 * Every phase below runs one transient a comparison and reads it at its end. The read is
 * sound when the transient got there and OUTP, OUTN and CMP sit within 10% of their rails.
+* The offset before trim is bisected over 128 mV to 1 mV and the residual over 16 mV to
+* 62.5 uV. A residual at the window's edge is printed as the edge, which fails the row.
 let phase = 0
-let lower = -128m
-let upper = 128m
-let steps = 8
+let lower = -64m
+let upper = 64m
+let steps = 7
 let step = 0
 let bit = 6
 let trim = vector(7)*0
@@ -126,9 +128,9 @@ while phase lt 3
       alter vtrim$&bit dc = $&high
     else
       alter vtrimq dc = $&high
-      let lower = -128m
-      let upper = 128m
-      let steps = 12
+      let lower = -8m
+      let upper = 8m
+      let steps = 8
       let step = 0
       let phase = 2
     end
@@ -147,6 +149,10 @@ while phase lt 3
         let phase = 1
       else
         let residual_mv = 1e3*abs(lower + upper)/2
+        if residual_mv gt 7.9
+          echo "note: the residual reached the 8 mV edge of its window"
+          let residual_mv = 8
+        end
         let phase = 3
       end
     end

@@ -5,10 +5,6 @@
 XMCKN CKB CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMCKP CKB CK VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
-* clocked supply of every trim leg
-* l = 1u holds its leakage in reset near 0.1 nA at ff and 70 C, which the reset devices sink
-XMCS SUP CKB VDDA VDDA sg13_lv_pmos w=1u l=1u
-
 * tail, 68 units
 * unit is 0.6u by 8u; the ratio to the unit legs sets the 2.5 mV step
 * The tail is not clocked. In reset its current flows through the pair into the reset
@@ -46,47 +42,51 @@ XMROP OUTP CKB VSS VSS sg13_lv_nmos w=0.3u l=1u
 * source picks the one that conducts. Both drains stay on their node whatever the code,
 * so the node capacitance does not move with the trim. TRIMx = 1 turns on the Q side,
 * which favours OUTP. Switch widths follow the leg current for equal drops.
+* The switch sources sit on VDDA, unclocked like the tail, and the legs' current flows into
+* the reset devices in reset. Drawn, the source wiring of leg 6 couples 16 fF into its own
+* integration node, and a clocked supply swung it by the full supply at every clock edge.
+* That kick made the step from code 64 to 63 three and a half times the others.
 * The switches are lv at l = 1u. With hv switches every transient of the core stopped
 * with timestep too small at a clock edge, so the core has no hv device. An off switch
 * leaks about 5% of its leg at ff and 70 C into the other side, which scales every step alike.
-XSP6 SP6 TRIM6 SUP VDDA sg13_lv_pmos w=4.8u l=1u
+XSP6 SP6 TRIM6 VDDA VDDA sg13_lv_pmos w=4.8u l=1u
 XMP6 P VBP SP6 VDDA sg13_lv_pmos w=19.2u l=8u ng=32
-XSQ6 SQ6 TRIM6B SUP VDDA sg13_lv_pmos w=4.8u l=1u
+XSQ6 SQ6 TRIM6B VDDA VDDA sg13_lv_pmos w=4.8u l=1u
 XMQ6 Q VBP SQ6 VDDA sg13_lv_pmos w=19.2u l=8u ng=32
 XIN6 TRIM6B TRIM6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIP6 TRIM6B TRIM6 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-XSP5 SP5 TRIM5 SUP VDDA sg13_lv_pmos w=2.4u l=1u
+XSP5 SP5 TRIM5 VDDA VDDA sg13_lv_pmos w=2.4u l=1u
 XMP5 P VBP SP5 VDDA sg13_lv_pmos w=9.6u l=8u ng=16
-XSQ5 SQ5 TRIM5B SUP VDDA sg13_lv_pmos w=2.4u l=1u
+XSQ5 SQ5 TRIM5B VDDA VDDA sg13_lv_pmos w=2.4u l=1u
 XMQ5 Q VBP SQ5 VDDA sg13_lv_pmos w=9.6u l=8u ng=16
 XIN5 TRIM5B TRIM5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIP5 TRIM5B TRIM5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-XSP4 SP4 TRIM4 SUP VDDA sg13_lv_pmos w=1.2u l=1u
+XSP4 SP4 TRIM4 VDDA VDDA sg13_lv_pmos w=1.2u l=1u
 XMP4 P VBP SP4 VDDA sg13_lv_pmos w=4.8u l=8u ng=8
-XSQ4 SQ4 TRIM4B SUP VDDA sg13_lv_pmos w=1.2u l=1u
+XSQ4 SQ4 TRIM4B VDDA VDDA sg13_lv_pmos w=1.2u l=1u
 XMQ4 Q VBP SQ4 VDDA sg13_lv_pmos w=4.8u l=8u ng=8
 XIN4 TRIM4B TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIP4 TRIM4B TRIM4 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-XSP3 SP3 TRIM3 SUP VDDA sg13_lv_pmos w=0.6u l=1u
+XSP3 SP3 TRIM3 VDDA VDDA sg13_lv_pmos w=0.6u l=1u
 XMP3 P VBP SP3 VDDA sg13_lv_pmos w=2.4u l=8u ng=4
-XSQ3 SQ3 TRIM3B SUP VDDA sg13_lv_pmos w=0.6u l=1u
+XSQ3 SQ3 TRIM3B VDDA VDDA sg13_lv_pmos w=0.6u l=1u
 XMQ3 Q VBP SQ3 VDDA sg13_lv_pmos w=2.4u l=8u ng=4
 XIN3 TRIM3B TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIP3 TRIM3B TRIM3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-XSP2 SP2 TRIM2 SUP VDDA sg13_lv_pmos w=0.3u l=1u
+XSP2 SP2 TRIM2 VDDA VDDA sg13_lv_pmos w=0.3u l=1u
 XMP2 P VBP SP2 VDDA sg13_lv_pmos w=1.2u l=8u ng=2
-XSQ2 SQ2 TRIM2B SUP VDDA sg13_lv_pmos w=0.3u l=1u
+XSQ2 SQ2 TRIM2B VDDA VDDA sg13_lv_pmos w=0.3u l=1u
 XMQ2 Q VBP SQ2 VDDA sg13_lv_pmos w=1.2u l=8u ng=2
 XIN2 TRIM2B TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIP2 TRIM2B TRIM2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-XSP1 SP1 TRIM1 SUP VDDA sg13_lv_pmos w=0.15u l=2u
+XSP1 SP1 TRIM1 VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 XMP1 P VBP SP1 VDDA sg13_lv_pmos w=0.6u l=8u
-XSQ1 SQ1 TRIM1B SUP VDDA sg13_lv_pmos w=0.15u l=2u
+XSQ1 SQ1 TRIM1B VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 XMQ1 Q VBP SQ1 VDDA sg13_lv_pmos w=0.6u l=8u
 XIN1 TRIM1B TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIP1 TRIM1B TRIM1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
@@ -95,16 +95,16 @@ XIP1 TRIM1B TRIM1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 * switches of the three smallest legs at 0.15u by 2u, for leakage under 10% of a quarter leg
 * A series stack of units would leave inner nodes that its own few tens of pA must
 * charge at every evaluation, which took most of their weight.
-XSP0 SP0 TRIM0 SUP VDDA sg13_lv_pmos w=0.15u l=2u
+XSP0 SP0 TRIM0 VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 XMP0 P VBP SP0 VDDA sg13_lv_pmos w=0.6u l=16u
-XSQ0 SQ0 TRIM0B SUP VDDA sg13_lv_pmos w=0.15u l=2u
+XSQ0 SQ0 TRIM0B VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 XMQ0 Q VBP SQ0 VDDA sg13_lv_pmos w=0.6u l=16u
 XIN0 TRIM0B TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIP0 TRIM0B TRIM0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 
-XSPQ SPQ TRIMQ SUP VDDA sg13_lv_pmos w=0.15u l=2u
+XSPQ SPQ TRIMQ VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 XMPQ P VBP SPQ VDDA sg13_lv_pmos w=0.3u l=16u
-XSQQ SQQ TRIMQB SUP VDDA sg13_lv_pmos w=0.15u l=2u
+XSQQ SQQ TRIMQB VDDA VDDA sg13_lv_pmos w=0.15u l=2u
 XMQQ Q VBP SQQ VDDA sg13_lv_pmos w=0.3u l=16u
 XINQ TRIMQB TRIMQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XIPQ TRIMQB TRIMQ VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u

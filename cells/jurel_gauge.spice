@@ -88,14 +88,26 @@ xcomparator VDDA VSS X XR CK OUTP OUTN VBP
 + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMQ comparator_core
 
 * decision latch
-xlatch VDDD VSS OUTP OUTN CMP decision_latch
+xlatch VDDA VDDD VSS OUTP OUTN CMP decision_latch
 .ends jurel_gauge
 
 * OUTP and OUTN each see one inverter input, the same whatever the latch holds. A latch
 * gate on OUTP loaded it by its own state and gave the comparator a memory.
-.subckt decision_latch VDDD VSS OUTP OUTN CMP
+.subckt decision_latch VDDA VDDD VSS OUTP OUTN CMP
 xbuffer_p SETB OUTP VDDD VSS sg13g2_inv_1
 xbuffer_n RESETB OUTN VDDD VSS sg13g2_inv_1
+
+* rail restore once an output has crossed its inverter
+* The winning output otherwise rises only as fast as its integration node, which the
+* trim legs charge at a few nA through about 140 fF of drawn wiring, and it was still 0.1 V
+* short of VDDA 25 us after the clock. Both are off through reset and until the decision,
+* so they load OUTP and OUTN alike. At 0.15u by 8u each is far weaker than the core's
+* reset device, so reset still pulls the output through the inverter threshold. The benches
+* run with trtol=1, because with the default 50 ns steps through the restore edge flipped a
+* decision at ff and 70 C that 10 ns steps kept. At 4u a run near balance then stopped with
+* timestep too small.
+XMRESTOREP OUTP SETB VDDA VDDA sg13_lv_pmos w=0.15u l=8u
+XMRESTOREN OUTN RESETB VDDA VDDA sg13_lv_pmos w=0.15u l=8u
 
 * nand2 on the inverted outputs, which rest high while the strongarm resets to vss
 xlatch_set CMP SETB QB VDDD VSS sg13g2_nand2_1

@@ -131,7 +131,9 @@ before it was fixed, and each is now covered by a row of the project's configura
        balance, so the NOR latch kept its last state and decisions came from history.
      - Every bench that reads a decision limits the step through the evaluation to a value
        that halving shows to move the decision threshold by under 0.1 mV, and counts every
-       read taken while a latch output is more than 10% from its rail.
+       read taken while a latch output is more than 10% from its rail. With the drawn core,
+       a restore pmos in the decision latch lifts the winning output to VDDA, and trtol=1
+       keeps its fast edge from flipping a decision.
      - Rows adc_reads, offset_reads and memory_reads, each at most 0. The halving runs are
        recorded in Design failures, latch regeneration.
    * - L2
@@ -176,7 +178,7 @@ before it was fixed, and each is now covered by a row of the project's configura
        through a conversion, and each firing lifted XR by about 10 mV, so the T1 trial was
        read the wrong way.
      - The input pair is thick oxide, because the lv pair's gates leaked 1.5 to 3.7 pA at
-       ff and 70 C. The comparator's tail is reset with P and Q. The sign-off options set
-       gmin to 1e-15 S, because the default put about 7 pA of false leakage on the hold
-       nodes once the tail was reset.
+       ff and 70 C. The comparator's tail and trim legs are not clocked, so no common node
+       of the pair is reset under it. The sign-off options set gmin to 1e-15 S, because the
+       default put about 7 pA of false leakage on the hold nodes.
      - Row hold_drift at every corner (hold bench, at most 1 mV).

@@ -301,18 +301,12 @@ for x in (-5.0, 5.0):
     for top_edge in TOPS:
         via(top, x, top_edge - 1.10, 2, 3, pads=())
 
-# clocked supply of the legs
-supply = Device(top, "pmos", -0.84, SWITCH, w=1, l=1, ng=1)
-source, drain = supply.stripes
-box(top, "metal1", source.left, TOPS[-1] + 0.95, source.right, source.bottom)
-via(top, source.center().x, TOPS[-1] + 0.95, 1, 2, pads=(1,))
-box(top, "metal1", drain.left, drain.top, drain.right, SWITCH + 6.05)
-via(top, drain.center().x, SWITCH + 6.05, 1, 2, pads=(1,))
-box(top, "poly", -0.5, supply.gates[0].top, 0.5, SWITCH + 1.55)
-contact(top, -0.3, SWITCH + 1.4)
-via(top, -0.3, SWITCH + 1.4, 1, 3)
-wire(top, "metal3", -0.3, SWITCH + 1.4, CKB_LEVEL)
-via(top, -0.3, CKB_LEVEL, 3, 4, pads=())
+# switch sources to the vdda row
+box(top, "metal1", -0.77, TOPS[-1] + 0.95, -0.61, 29.6)
+box(top, "metal1", -0.77, 29.0, 0.77, 29.6)
+box(top, "metal1", 0.61, 29.0, 0.77, SWITCH + 6.05)
+via(top, -0.69, TOPS[-1] + 0.95, 1, 2, pads=(1,))
+via(top, 0.69, SWITCH + 6.05, 1, 2, pads=(1,))
 track(top, "metal4", CKB_LEVEL, LEFT + COLUMN + 2.5, -(LEFT + COLUMN + 2.5))
 
 # trim and clock inverters

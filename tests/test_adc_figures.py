@@ -95,3 +95,18 @@ def test_command_prints_partial_figures_and_fails(tmp_path):
     assert done.returncode != 0
     assert "cal_cycles = 60\n" in done.stdout
     assert "max_error_lsb" not in done.stdout
+
+
+def test_longer_record_needs_its_count(tmp_path):
+    ten = IDEAL + IDEAL
+    with pytest.raises(adc_figures.BadRecord):
+        adc_figures.figures(record(ten))
+    assert adc_figures.figures(record(ten), expected=10)["max_error_lsb"] == pytest.approx(0.5)
+    (tmp_path / "run.log").write_text(record(ten))
+    done = subprocess.run([sys.executable, adc_figures.__file__, str(tmp_path), "--conversions", "10"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "code_10 = 243\n" in done.stdout
+    done = subprocess.run([sys.executable, adc_figures.__file__, str(tmp_path), "--conversions", "12"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0

@@ -1,0 +1,57 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import model_bench  # noqa: E402
+
+SUB_DAC = (Path(__file__).resolve().parents[1] / "cells" / "sub_dac.spice").read_text()
+
+
+def test_legs_on_q_follow_the_trim_weights():
+    assert model_bench.unit_legs_on_q(0b1000000) == 32
+    assert model_bench.unit_legs_on_q(0b1100000) == 48
+    assert model_bench.unit_legs_on_q(0b0111111) == 31.5
+    assert model_bench.unit_legs_on_q(0b0111111, quarter=1) == 31.75
+
+
+def test_trim_step_sign_and_size():
+    # 32 unit legs apart; legs on q lower the threshold, which is a positive step
+    thresholds = {64: 0.0, 96: -0.016, 32: 0.016}
+    assert model_bench.trim_step(thresholds) == pytest.approx(1e-3)
+    thresholds = {64: 0.0, 96: 0.016, 32: -0.016}
+    assert model_bench.trim_step(thresholds) == pytest.approx(-1e-3)
+
+
+def test_value_reads_one_number():
+    output = "noise line\nctop = 1.25e-14\nother = 3\n"
+    assert model_bench.value(output, "ctop") == pytest.approx(1.25e-14)
+
+
+@pytest.mark.parametrize("output", ["", "ctop = x\n", "ctop = 1\nctop = 2\n", "ctop = nan\n", "ctopx = 1\n"])
+def test_value_fails_on_missing_or_garbled(output):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.value(output, "ctop")
+
+
+def test_units_in_group_order():
+    circuit = model_bench.units_circuit(SUB_DAC)
+    sources = [line for line in circuit.splitlines() if line.startswith("vunit")]
+    assert len(sources) == 16
+    assert "xunit15 0 plate15 cap_cmim" in circuit
+
+
+def test_units_fail_when_one_is_missing():
+    broken = SUB_DAC.replace("XC1_1 X P1 cap_cmim", "* XC1_1 X P1 cap_cmim")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.units_circuit(broken)
+
+
+def test_bench_text_drops_control_and_cells_and_reads_includes():
+    text = model_bench.bench_text("adc.sp")
+    assert ".control" not in text and ".endc" not in text
+    assert "../cells/" not in text
+    assert "acontroller" in text
+    control = model_bench.bench_control("adc.sp")
+    assert "adc_calibration" in control and ".include" not in control

@@ -50,6 +50,7 @@ A StrongARM latch simulated with steps far longer than its regeneration time con
 | offset, 50 ns against 25 ns, residual threshold | 0.000 mV | 0.020 mV | 0.000 mV |
 | offset, 100 ns against 50 ns, residual at 0.0625 mV resolution | 0 | 0 | 0 |
 | memory, 50 ns against 25 ns, threshold | under 0.014 mV | under 0.014 mV | under 0.014 mV |
+| offset circuit, extracted core with the restore devices and trtol=1, 50 ns against 25 ns, threshold at the reset code by 11 bisections to 39 uV | not run | 0.000 mV | 0.000 mV |
 
 The whole-ADC run at tt gave the same five codes (12, 68, 127, 186 and 242) with 100 ns and with 50 ns steps, and took 1278 s and 1855 s of CPU.
 
@@ -66,3 +67,15 @@ With SAMPLE high at the operating point, the booster's pump and boosted gate flo
 ## Offset runs that still stop
 
 With 30 mismatch samples at each corner, 2 of the 90 offset runs stop with timestep too small while the latch resolves near balance (ss_cold sample 8 and ff_hot sample 22). A 10 fA current tolerance stopped the one that failed at tt with the default, but not these two. Both finish with trap or with a 40 ns step, and give residuals of 0.34 and 0.28 mV. Neither change is adopted yet, because neither has been shown by halving or run over all 90 samples. The offset and offset_reads rows stay on the pending list.
+
+## Decision outputs short of the rail with the drawn core
+
+With the extracted comparator core in the offset bench, 25 to 27 of the 28 reads of every run were unsettled. The decision was taken in time (OUTN fell to VSS 11 us after CK at tt), but the winning output rose only as fast as its integration node, because the latch's pmos sources are P and Q. The trim legs charge P and Q at a few nA through about 140 fF of drawn wiring, so OUTP stood at 0.99 V of 1.2 V when it was read 25 us after CK. The decision latch now has a weak pmos from VDDA to each output, gated by that output's own inverter, which lifts the output to VDDA once it has crossed the inverter's threshold. Both are off through reset and until the decision, so OUTP and OUTN keep equal loads.
+
+## Restore edge integrated wrongly with long steps
+
+With the restore devices at 0.15u by 2u and the default trtol, one comparison at ff_hot, 10 mV from balance at the reset code, read OUTP with 50 ns steps and OUTN with 10 ns steps. OUTN had already won and stood at 0.62 V when its restore device turned on. The fast restore edge was taken in a few 50 ns steps, and the extracted coupling from P to Q carried Q past OUTN in the integration, which turned the other latch pmos on. At 0.15u by 8u the same case failed, at 4u it passed, and with trtol=1 every length read OUTN with 50 ns steps at about 20% more steps. With 4u and trtol=1, one offset run in 23 (ss_cold, sample 9) then stopped with timestep too small in the last comparison of its residual bisection, near balance, where the restore edge meets the core's own regeneration. The same run finished with 8u (residual 0.22 mV), and with 4u at the default trtol. The restore devices are 0.15u by 8u and both configurations run with trtol=1.
+
+## Clocked leg supply kicked the integration nodes
+
+With the extracted core the threshold moved 3.7 mV (tt) and 4.4 mV (ff_hot) from trim code 64 to code 63, where the schematic moves 1.05 mV, while the steps between lower codes stayed near 0.8 to 1.0 mV. The residual after calibration was then up to half of that large step, 1.84 mV at tt and 2.16 mV at ff_hot without mismatch. The drawn source net of trim leg 6 couples 16 fF into its own integration node (8 fF for leg 5), and the clocked supply swung that net from VSS to VDDA at every clock edge, so the leg that conducted kicked its node by about 19 fC at the start of each evaluation. The leg switches now take their source straight from VDDA, unclocked like the tail, and the legs' current flows into the reset devices in reset. The step from code 64 to 63 is then 0.75 mV at ff_hot and -0.1 mV at tt (an overlap, not a gap), and the residuals without mismatch are 0.34, 0.34 and 0.03 mV at tt, ss_cold and ff_hot (signoff sim of the offset bench, extracted core). The legs' current in reset costs about as much as the tail's.
