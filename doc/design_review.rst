@@ -31,15 +31,15 @@ row says so and the item is on the pending list.
      - X is compared with a replica XR sampled on the same edge through an identical switch.
        VCM has its own divider, so no tap is a reference. Calibration runs with the plates
        on VSS.
-     - adc bench at ss_cold. The soak run at 0.49 V and 1 mV beside T4 and T12 is not built
-       and is on the pending list.
+     - adc bench at ss_cold; make soak (ten conversions across 0.49 V and 1 mV beside T4 and
+       T12, five samples), whose results the README records.
    * - DR3
      - serious
      - ss_cold, charge left on the ladder. At L = 0.13 um the slowest ladder mode is 2.2 ms
        and leftover charge costs up to 0.7 LSB.
      - Stack at L = 0.5 um, 210 fingers, 3 pF of decoupling on every tap, buses and Cp
        under 10 fF.
-     - adc bench at ss_cold. The soak run is not built (pending).
+     - adc bench at ss_cold; make soak.
    * - DR4
      - fatal
      - Every comparison. A PMOS-input StrongARM rests with both outputs low, which sets both
@@ -52,8 +52,7 @@ row says so and the item is on the pending list.
      - ff_hot, samples near a trim threshold. Centring with a half leg leaves 1.43 mV of the
        1.9 mV limit at 70 C.
      - The half leg is searched as a seventh bit and a quarter leg centres the result.
-     - offset row, 30 samples at every corner. The calibration run with injected noise is not
-       built (pending).
+     - offset row, 30 samples at every corner; make calibration-noise.
    * - DR6
      - serious
      - ff_hot, VIN = 0.95 V. The stack draws over 1 uA, so a 1 kOhm reference source costs
@@ -91,8 +90,9 @@ row says so and the item is on the pending list.
        temperature and the input-pair mismatch does not, so a 15 mV trim grows by 3.8 mV.
      - The controller recalibrates in place of every 1024th conversion (about once a second
        at 1 kS/s), far faster than the die temperature can move 10 C.
-     - Controller testbench. The offset case that calibrates at 0 C and measures at 70 C is
-       not built (pending).
+     - Controller testbench and the bench around the model (recalibration in place of every
+       1024th conversion); make offset-drift, which keeps a 0 C trim at 70 C and then
+       recalibrates.
    * - R2
      - serious
      - Every conversion. With one cycle for each MSB, each decision is read after bus A has
@@ -106,8 +106,8 @@ row says so and the item is on the pending list.
        and trimmed in as offset.
      - X and XR are sampled again before every comparison, and the last two trim bits take
        seven votes. The 29 comparisons of two cycles end at cycle 61.
-     - Controller testbench; cal_cycles row. The calibration run with sampled kT/C noise is
-       not built (pending).
+     - Controller testbench; cal_cycles row; make calibration-noise (seeded comparator and
+       kT/C noise, 30 seeds at tt).
 
 Review of the first landing
 ---------------------------
@@ -158,7 +158,9 @@ before it was fixed, and each is now covered by a row of the project's configura
      - The stops came with the lv pair, the clocked tail and long steps through the latch.
        After those repairs one offset sample at tt still stopped as the latch resolved near
        balance, so the offset and memory benches set the current tolerance to 10 fA. A
-       transient that stops early counts as an unsettled read.
+       transient that stops early counts as an unsettled read. With the drawn core and the
+       decision latch's restore devices, a few offset runs stop again at node vref near
+       balance (tt sample 4 of 30), so the offset rows stay on the pending list.
      - Every bench of CI, at every corner; rows offset_reads and memory_reads.
    * - L5
      - serious

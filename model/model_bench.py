@@ -73,6 +73,8 @@ def deck(title, circuit, control):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    # signoff fills in $ROOT only in its own decks, and d_cosim needs the controller's path
+    circuit = circuit.replace("$ROOT", str(ROOT))
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {kit}",
                       f".include {ROOT / 'cells/jurel_gauge.spice'}", circuit, ".control", control, ".endc", ".end", ""])
 

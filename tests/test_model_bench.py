@@ -55,3 +55,12 @@ def test_bench_text_drops_control_and_cells_and_reads_includes():
     assert "acontroller" in text
     control = model_bench.bench_control("adc.sp")
     assert "adc_calibration" in control and ".include" not in control
+
+
+def test_deck_fills_in_the_project_root(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = model_bench.deck("title", model_bench.bench_text("adc.sp"), "")
+    assert "$ROOT" not in text
+    assert f'sim_args=["{model_bench.ROOT}/build/rtl/sar_cosim.vvp"]' in text

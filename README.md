@@ -43,11 +43,149 @@ parameters, and the limits of use.
 
 ## Results
 
-RESULTS
+The table gives every row of the specification and of the project's own configuration at
+every corner, from `bash .ci/run` on a clean clone of commit cb10989 on 2026-12-23, except the
+model's rows at tt. That run ended SIGNOFF PASS for the comparator_core configuration and
+SIGNOFF FAIL for jurel_gauge, in 4294 s on 8 cores. Its only failed row was model_agreement:
+the model bench's own whole-ADC deck still named the controller as `$ROOT/...`, which signoff
+fills in only in its own decks, so the controller never ran and the bench stopped after 35
+minutes. The landed commit fills in the path, and the model's figures at tt come from
+`signoff sim signoff/jurel_gauge.toml model --corner tt` of that commit (2604 s): the model
+read 12, 69, 127, 186 and 243 against the transistors' 12, 68, 127, 186 and 242. Everything
+else in the landed commit is as in cb10989 but its documents and pending reasons.
+
+Extracted figures come from the whole circuit with the comparator core extracted from its
+layout and every other block as a schematic with estimated wire loads. The controller's RTL
+runs in Icarus through d_cosim.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| adc_typ, whole ADC at tt | at most 1.5 LSB | 0.70 LSB | | | extracted | met |
+| adc, whole ADC at every corner | at most 1.5 LSB | 0.70 LSB | 0.70 LSB | 1.38 LSB | extracted | met |
+| cal_cycles | at most 64 cycles | 60.9 | 60.9 | 60.9 | extracted | met |
+| power at 1 kS/s, VDDA and VREF, over four conversions | at most 100 nW | 75.9 nW | | | extracted | met |
+| offset, residual after calibration, 30 samples | at most 1.9 mV | 0.03 to 0.47 mV (29 runs) | 0.03 to 0.41 mV (27 runs) | 0.03 to 0.53 mV | extracted | pending, 4 runs stop |
+| offset before trim, same samples | | -12.5 to 10.5 mV | -11.5 to 8.5 mV | -9.5 to 9.5 mV | extracted | |
+| noise, estimate from .noise | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | extracted | met |
+| core_noise, comparator_core configuration | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | extracted | met |
+| tap_dnl, 30 samples | at most 0.9 LSB | 0.078 LSB | 0.067 LSB | 0.085 LSB | schematic | met |
+| bias_startup | at most 100 us | 52.3 us | 69.4 us | 30.2 us | schematic | met |
+| model_agreement, model against transistors | at most 1 LSB | 1 LSB | | | model, extracted | met (signoff sim of the landed commit) |
+| enob, model, stretch | at least 7.3 bit | 7.72 bit | 7.59 bit | 7.77 bit | model | met |
+| logic_bench, controller bench around the model | 0 failures | 0 | | | RTL and model | met |
+| logic_reset, Icarus | 0 unknown outputs | 0 | | | RTL | met |
+| flow_setup, slow and fast, 5% derate | at least 0 ns | 8.009 ns | | | routed | met |
+| flow_hold, slow and fast, 5% derate | at least 0 ns | 0.127 ns | | | routed | met |
+| flow_routing | 0 violations | 0 | | | routed | met |
+| stack_wait | at most 20 ms | 0.42 ms | 10.4 ms | 0.013 ms | schematic | met |
+| hold_drift | at most 1 mV | 0.077 mV | 0.071 mV | 0.163 mV | extracted | met |
+| adc_reads, unsettled decisions of the whole-ADC run | 0 | 0 | 0 | 0 | extracted | met |
+| offset_reads | 0 | 0 in 29 runs, sample 4 stopped | 0 in 27 runs, samples 17, 21 and 27 stopped | 0 | extracted | pending with offset |
+| comparator_memory | 0 disagreements | 0 | 0 | 0 | extracted | met |
+| memory_reads | 0 | 0 | 0 | 0 | extracted | met |
+
+The five conversions read 12, 68, 127, 186 and 242 at tt and ss_cold and 11, 68, 127, 185 and
+242 at ff_hot, against ideal codes of 12.8, 69.1, 128.0, 186.9 and 243.2. The four planted
+faults were all caught (tap_dnl for the stack's well and the always-on tap switch, LVS for the
+layout slip, logic_bench for the controller slip). The offset of every sample before and after
+trim is tabled in the datasheet.
+
+The offset rows stay pending because 4 of the 90 offset runs stop with timestep too small at
+node vref, as the decision latch's restore edge meets the core's regeneration near balance.
+Every run that finished gave a residual under 0.53 mV. The restore devices and time-step
+settings tried are recorded in Design failures.
+
+Time of each bench in the CI run of cb10989, as the wall time of one run with CI's other
+runs beside it:
+
+| Bench | Runs in CI | Time of one run |
+|---|---|---|
+| adc | 3 | 50 to 54 min |
+| model | 3 | 8 min at ss_cold and ff_hot; 43 min at tt, with its whole-ADC run (signoff sim of the landed commit, alone on the machine but for runs outside CI) |
+| offset | 90 | about 3 min |
+| memory | 3 | about 9 min |
+| hold | 3 | about 4 min |
+| flow | 1 | 5 min |
+| startup | 3 | under 2 min |
+| noise | 3, and 3 in comparator_core | under 1 min |
+| taps | 90, and 180 more for the two planted stack and multiplexer faults | about 1 s |
+| stack_powerup | 3 | under 1 min |
+| logic | 1, and 1 more for the planted controller fault | 12 s |
+
+CI's wall time is set by the order of the specification's rows. The model bench, whose tt run
+holds a whole-ADC simulation of about 50 minutes, starts only once the 90 offset runs have
+started, about 35 minutes in, so with that run complete CI should take about 95 minutes on 8
+cores (an estimate from the run above, not a measured run). That is three times the 30
+minutes that CI aims at.
 
 ## Runs outside CI
 
-LONG_RUNS
+Each run below is a make target outside CI, run in this landing's session with `signoff sim`
+on the configurations in signoff/outside_ci. The design of each run is stated where it differs
+from the landed one, whose decision latch has restore devices of 0.15u by 8u.
+
+**Crossings** (`make crossings`, no mismatch). The shortest bench of each block at the four
+crossings that the specification's ranges allow:
+
+| Figure | Limit | ss, 1.08 V, 0 C, wcs | ff, 1.08 V, 70 C, bcs | ss, 1.08 V, 0 C, bcs | ff, 1.32 V, 70 C, wcs |
+|---|---|---|---|---|---|
+| Tap DNL | at most 0.9 LSB | 0.0019 LSB | 0.0002 LSB | 0.0019 LSB | 0.0003 LSB |
+| Stack settling | at most 20 ms | 10.4 ms | 0.012 ms | 8.45 ms | 0.016 ms |
+| Bias start-up | at most 100 us | 69.4 us | 32.0 us | 42.7 us | 46.1 us |
+| Hold drift | at most 1 mV | 0.078 mV | stopped | 0.134 mV | 0.133 mV |
+| Memory disagreements | 0 | 0 | 1, missed | 0 | 0 |
+| Offset residual | at most 1.9 mV | stopped | 0.28 mV | 0.41 mV | 3.78 mV, missed |
+| Noise | at most 1.0 mV | 0.67 mV | 0.47 mV | 0.72 mV | 0.50 mV |
+| Design | | restore at 4u | restore at 4u | landed | landed |
+
+At ff, 1.32 V, 70 C with slow passives the trim search ends on code 72 with 3.78 mV left,
+from an offset of only -0.5 mV before trim, so one trim decision went the wrong way there. The
+two stops are timestep too small at node vref, as in the offset rows. These misses are not
+mended and stay listed in signoff/pending.
+
+**Offset drift** (`make offset-drift`, review case R1, tt, 30 samples). The trim is found at
+0 C, kept while the die is set to 70 C, and found again. All 30 samples ran to the end with no
+unsettled read. The residual is 0.03 to 0.41 mV after the calibration at 0 C and 0.03 to
+0.66 mV after the calibration at 70 C, but with the cold trim kept at 70 C it exceeds 1.9 mV in
+9 of 30 samples (up to 6.53 mV in sample 7). A trim must therefore not be kept across that
+range, which is why the controller recalibrates in place of every 1024th conversion (about
+once a second at 1 kS/s).
+
+**Calibration noise** (`make calibration-noise`, review case R3, tt, no mismatch). The
+controller's own votes run with a seeded comparator noise of 0.469 mV (the noise bench's
+estimate at tt) and kT/C of 0.217 mV drawn on each of X and XR at every comparison. Of 30
+seeds, 27 ran to the end: 16 found code 64 (residual 0.34 mV, as without noise), 10 found 65
+(0.41 mV) and one (seed 22) found 62 (1.03 mV), all inside the 1.9 mV limit. Seeds 4, 5 and 6
+were cut by the 30-minute limit of a run while the machine carried about 25 jobs, and were not
+run again.
+
+**Misuse** (`make misuse`, tt and ff_hot, no mismatch). One whole-ADC run at each corner
+converts -0.1 V, 1.1 V and 0.5 V, then 0.5 V again with the clock held high for 32 periods
+(2 ms) from the first MSB trial, then 0.73 V cut by RST_N low for one period in its LSB
+search, then 0.27 V after the new calibration. Both corners gave the same codes and no run
+stopped:
+
+| Case | Code | Behaviour |
+|---|---|---|
+| -0.1 V | 0 | reads the bottom code |
+| 1.1 V | 255 | reads the top code |
+| 0.5 V next | 127 | correct (-0.5 LSB), no trace of the out-of-range inputs |
+| 0.5 V with the clock stopped 2 ms | 127 | X - XR moved by -0.22 mV at tt and +0.04 mV at ff_hot over the stop, and the code is unchanged |
+| 0.73 V, RST_N low in the LSB search | none | no DONE; CAL_DONE fell and rose again 60.7 cycles after RST_N rose |
+| 0.27 V after the new calibration | 68 | correct (-0.62 LSB) |
+
+The controller's bench around the model covers RST_N low early and late in each of the 16
+cycles of a conversion and each of the 61 cycles of the calibration, and inputs of -0.2, -0.01,
+1.01 and 1.3 V, each followed by a correct conversion.
+
+**Soak** (`make soak`). The deck and its configuration are built. Its five runs at ss_cold,
+each about an hour of CPU, were started and stopped to give CI the machine, and have not run
+to the end.
+
+**Model linearity** (`make model-linearity`). Only 14 of the 30 samples at tt ran, on the
+design with 4u restore devices: DNL at most 0.086 LSB and INL at most 0.14 LSB over 256 codes,
+no missing code, and residual offsets of 0.05 to 0.33 mV after the model's calibration. The
+runs at ss_cold and ff_hot were not made.
 
 ## Use
 

@@ -110,11 +110,84 @@ schematic with estimated wire loads, and the controller's RTL in Icarus through 
 Corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
 1.32 V, 70 C, bcs passives), all with VREF = 1.0 V.
 
-RESULTS_TABLE
+All figures in this section come from the CI run of commit cb10989 (`bash .ci/run` on a clean clone), unless
+a row names another run. "Extracted" means the whole circuit with the comparator core
+extracted from its layout; "schematic" means blocks that hold no drawn cell; "model" means the
+real-number model with its parameters from that run's block simulations.
+
+| Characteristic | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| Worst conversion error of 0.05, 0.27, 0.50, 0.73 and 0.95 V after calibration | at most 1.5 LSB | 0.70 LSB | 0.70 LSB | 1.38 LSB | extracted |
+| Codes of those five inputs (ideal 12.8, 69.1, 128.0, 186.9, 243.2) | | 12, 68, 127, 186, 242 | 12, 68, 127, 186, 242 | 11, 68, 127, 185, 242 | extracted |
+| Calibration, reset release to CAL_DONE | at most 64 cycles | 60.9 | 60.9 | 60.9 | extracted |
+| Analog power with the reference current at 1 kS/s, over four conversion periods | at most 100 nW at tt | 75.9 nW | 21.2 nW | 1280 nW | extracted |
+| Residual offset after calibration, 30 samples | at most 1.9 mV | 0.03 to 0.47 mV (29 runs) | 0.03 to 0.41 mV (27 runs) | 0.03 to 0.53 mV (30 runs) | extracted |
+| Offset before trim, same samples | | -12.5 to 10.5 mV | -11.5 to 8.5 mV | -9.5 to 9.5 mV | extracted |
+| Comparator input-referred noise, an estimate from .noise | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | extracted |
+| Latch trip after the clock edge, inputs balanced (noise bench) | | 7.3 us | 14.7 us | 3.3 us | extracted |
+| Tap DNL, 30 samples | at most 0.9 LSB | 0.035 to 0.078 LSB | 0.026 to 0.067 LSB | 0.033 to 0.085 LSB | schematic |
+| Tap INL, 30 samples, worst | | 0.12 LSB | 0.11 LSB | 0.13 LSB | schematic |
+| Stack current from VREF, 30 samples | | 39.7 to 39.8 nA | 1.64 to 1.65 nA | 1.128 to 1.132 uA | schematic |
+| Stack settling from VREF to 0.1 LSB | at most 20 ms | 0.42 ms | 10.4 ms | 0.013 ms | schematic |
+| Bias start-up, supply at 90% to current within 10% | at most 100 us | 52.3 us | 69.4 us | 30.2 us | schematic |
+| Drift of X - XR through a conversion, plates 0.4 V each way, comparator firing | at most 1 mV | 0.077 mV | 0.071 mV | 0.163 mV | extracted |
+| Comparisons 0.25 mV beyond the threshold read the other side (ten each side) | 0 | 0 | 0 | 0 | extracted |
+| Decisions read more than 10% from a rail, whole-ADC run (69 reads) | 0 | 0 | 0 | 0 | extracted |
+| Model against transistors, worst code difference on the five inputs (signoff sim of the model bench at tt, landed commit) | at most 1 LSB | 1 LSB (12, 69, 127, 186, 243 against 12, 68, 127, 186, 242) | | | model and extracted |
+| ENOB near Nyquist, 2048 conversions of a 499.5 Hz sine with noise | at least 7.3 bit (stretch) | 7.72 bit | 7.59 bit | 7.77 bit | model |
+| Controller bench around the model, failures | 0 | 0 | | | model |
+| Controller reset test, unknown outputs | 0 | 0 | | | RTL |
+| Setup slack, routed controller, slow and fast corners, 5% derate | at least 0 | 8.01 ns | | | flow |
+| Hold slack, same | at least 0 | 0.127 ns | | | flow |
+| Routing violations | 0 | 0 | | | flow |
+
+The residual offset row is not met as a row, because some of its 90 runs stop with timestep too
+small while the decision latch's restore edge meets the core's regeneration near balance (tt
+sample 4 and ss_cold samples 17, 21 and 27). Every run that finished lies under 0.53 mV, and
+the row stays on the pending list until no run stops. At ff_hot the inputs of 0.05 and 0.73 V
+read one code below the schematic's, which puts the worst error at 1.38 LSB.
 
 ## Offset of every sample
 
-OFFSET_TABLE
+The offset before trim (mV, at the reset code with the quarter leg off, to 1 mV), the trim code
+that the calibration found, and the residual after calibration (mV, to 0.0625 mV) of every
+mismatch sample, from the offset bench in the CI run of commit cb10989 (extracted core). "stopped" marks a run
+that ended with timestep too small.
+
+| Sample | tt before | tt trim | tt after | ss_cold before | ss_cold trim | ss_cold after | ff_hot before | ff_hot trim | ff_hot after |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.5 | 62 | 0.03 | 0.5 | 63 | 0.03 | 1.5 | 62 | 0.28 |
+| 2 | -6.5 | 73 | 0.03 | -6.5 | 73 | 0.09 | -9.5 | 76 | 0.22 |
+| 3 | -2.5 | 67 | 0.09 | -1.5 | 66 | 0.03 | -5.5 | 70 | 0.16 |
+| 4 | stopped |  |  | -1.5 | 66 | 0.34 | 0.5 | 62 | 0.22 |
+| 5 | 2.5 | 59 | 0.47 | 1.5 | 60 | 0.34 | 0.5 | 62 | 0.41 |
+| 6 | -0.5 | 64 | 0.09 | -0.5 | 64 | 0.09 | -0.5 | 64 | 0.16 |
+| 7 | -12.5 | 81 | 0.09 | -11.5 | 81 | 0.03 | -4.5 | 69 | 0.09 |
+| 8 | -1.5 | 65 | 0.03 | -0.5 | 65 | 0.22 | 2.5 | 60 | 0.09 |
+| 9 | 2.5 | 59 | 0.03 | 3.5 | 58 | 0.22 | 6.5 | 56 | 0.09 |
+| 10 | -0.5 | 64 | 0.03 | -0.5 | 64 | 0.28 | 1.5 | 61 | 0.53 |
+| 11 | 0.5 | 63 | 0.03 | 1.5 | 61 | 0.22 | 4.5 | 59 | 0.16 |
+| 12 | -4.5 | 69 | 0.16 | -3.5 | 69 | 0.22 | -4.5 | 69 | 0.34 |
+| 13 | -1.5 | 66 | 0.28 | -2.5 | 67 | 0.16 | 2.5 | 61 | 0.16 |
+| 14 | 0.5 | 61 | 0.03 | 0.5 | 61 | 0.16 | 2.5 | 59 | 0.16 |
+| 15 | 10.5 | 48 | 0.22 | 8.5 | 49 | 0.09 | 9.5 | 50 | 0.03 |
+| 16 | -2.5 | 67 | 0.09 | -2.5 | 67 | 0.03 | -5.5 | 70 | 0.09 |
+| 17 | -2.5 | 67 | 0.03 | stopped |  |  | -4.5 | 69 | 0.09 |
+| 18 | 0.5 | 62 | 0.47 | 0.5 | 63 | 0.22 | 0.5 | 63 | 0.22 |
+| 19 | 0.5 | 63 | 0.09 | 0.5 | 62 | 0.28 | -2.5 | 66 | 0.28 |
+| 20 | 4.5 | 57 | 0.16 | 4.5 | 56 | 0.09 | 6.5 | 54 | 0.41 |
+| 21 | 3.5 | 59 | 0.03 | stopped |  |  | 2.5 | 61 | 0.09 |
+| 22 | 5.5 | 54 | 0.41 | 6.5 | 54 | 0.22 | 8.5 | 52 | 0.41 |
+| 23 | 1.5 | 61 | 0.03 | 1.5 | 61 | 0.16 | 2.5 | 60 | 0.16 |
+| 24 | 2.5 | 59 | 0.41 | 2.5 | 59 | 0.16 | 6.5 | 54 | 0.53 |
+| 25 | -4.5 | 70 | 0.09 | -3.5 | 68 | 0.41 | -9.5 | 75 | 0.28 |
+| 26 | 3.5 | 58 | 0.22 | 3.5 | 58 | 0.09 | 2.5 | 60 | 0.09 |
+| 27 | 2.5 | 58 | 0.47 | stopped |  |  | 3.5 | 59 | 0.28 |
+| 28 | -8.5 | 75 | 0.22 | -6.5 | 74 | 0.03 | -7.5 | 74 | 0.09 |
+| 29 | -2.5 | 67 | 0.03 | -2.5 | 67 | 0.09 | -2.5 | 67 | 0.22 |
+| 30 | 1.5 | 61 | 0.09 | 0.5 | 61 | 0.28 | -1.5 | 65 | 0.16 |
+
+![Offset before and after trim](figures/offset_histogram.png)
 
 ## Real-number model
 
@@ -126,22 +199,63 @@ comparator's threshold at three trim codes (offset and trim step), the droop of 
 the switches open, and the input-referred noise from the noise bench. kT/C noise is drawn on
 X and XR at every sampling edge and comparator noise at every decision, both seeded.
 
-MODEL_TABLE
+The parameters that the model took at each corner, printed by the model bench of the CI run of commit cb10989
+(every one of them is also in the bench's model.params):
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| T4, T8, T12, T16 (V) | 0.25000, 0.50000, 0.74999, 0.99999 | 0.24999, 0.49999, 0.74999, 1.00000 | 0.24995, 0.49989, 0.74983, 0.99977 |
+| Tap DNL from those taps, no mismatch | 0.0002 LSB | 0.002 LSB | 0.0003 LSB |
+| Unit capacitance, each of 16 | 5.148 fF | 5.633 fF | 4.663 fF |
+| X apart from the units (wire and comparator input) | 12.73 fF | 13.25 fF | 12.28 fF |
+| XR, whole | 95.07 fF | 103.36 fF | 86.85 fF |
+| VCM | 0.500 V | 0.500 V | 0.500 V |
+| Threshold of X - XR at the reset code | 0.695 mV | 0.586 mV | 0.492 mV |
+| Threshold shift for each unit leg moved to Q | 1.409 mV | 1.311 mV | 1.507 mV |
+| Droop of X - XR, switches open, comparator idle | -0.345 V/s | -0.070 V/s | -0.077 V/s |
+| Comparator noise, rms a decision | 0.469 mV | 0.664 mV | 0.449 mV |
+| Temperature for kT/C | 300.15 K | 273.15 K | 343.15 K |
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Codes of the five inputs, noiseless | 12, 69, 127, 186, 243 | 12, 69, 128, 186, 243 | 12, 69, 128, 186, 243 |
+| ENOB near Nyquist, with noise | 7.72 bit | 7.59 bit | 7.77 bit |
+
+With the parameters of 14 mismatch samples at tt (make model-linearity, run in this landing's
+session on the design with the restore devices at 4u), the model's DNL is at most 0.086 LSB and
+its INL at most 0.14 LSB over all 256 codes, with no missing code, and its calibration leaves
+0.05 to 0.33 mV of offset from -12.1 to +3.0 mV before trim. The DNL steps at the segment
+boundaries, largest at codes 64, 128 and 192, where the tap error of a segment meets the
+sub-DAC's interpolation. The runs at ss_cold and ff_hot, and the other 16 samples at tt, were
+not made.
+
+![Transfer function](figures/transfer.png)
+
+![DNL and INL](figures/dnl_inl.png)
+
+![Tap error over mismatch](figures/tap_mismatch.png)
 
 ## Limits of use
 
-- VREF must come from at most 200 Ohm. The stack draws MODEL_VREF_CURRENT, and a larger source
-  impedance moves every tap by the drop.
+- VREF must come from at most 200 Ohm. The stack draws 39.7 nA at tt and 1.13 uA at ff_hot
+  (taps bench), so 200 Ohm costs at most 0.23 mV (0.06 LSB) of full scale, and a larger source
+  impedance scales every tap by the drop.
 - VIN must come from at most 100 kOhm. The sampling switch and the sub-DAC settle through it
   in the track cycle.
 - RST_N must stay low for 20 ms after VREF is applied, so the stack settles before the
   calibration, which otherwise trims against a stack still in motion.
 - Inputs below 0 V read code 0 and inputs above VREF read 255, and the next conversion in
-  range is correct (MISUSE_RUN).
-- RST_N low at any cycle resets the controller within that cycle, clears CAL_DONE and restarts
-  the calibration when it rises again. The conversion in progress is lost.
-- A clock that stops leaves X and XR held. X - XR then drifts at the droop rate, so the code of
-  the conversion in progress moves by DROOP_EFFECT.
+  range is correct (misuse bench at tt and ff_hot with -0.1 V and 1.1 V; the controller's bench
+  around the model with -0.2, -0.01, 1.01 and 1.3 V).
+- RST_N low at any cycle resets the controller at once, clears CAL_DONE and restarts the
+  calibration when it rises again. The conversion in progress is lost and gives no DONE. In the
+  misuse bench CAL_DONE rose 60.7 cycles after RST_N rose again and the next conversion was
+  correct; the controller's bench around the model asserts RST_N early and late in every cycle
+  of a conversion and of the calibration.
+- A clock that stops leaves X and XR held and the controller where it was. With the clock held
+  high for 2 ms from the first MSB trial, X - XR moved by -0.22 mV at tt and +0.04 mV at ff_hot
+  and the code of 0.5 V was unchanged (misuse bench). The model's droop rates (up to 0.35 mV
+  a millisecond at tt) bound the error of a longer stop at about 0.1 LSB a millisecond.
 
 ## Layout
 
@@ -170,8 +284,54 @@ squares.
 
 ## Area and power
 
-POWER_AREA
+Analog power at 1 kS/s, from VDDA and VREF together and averaged over four conversion periods
+after calibration, is 75.9 nW at tt, 21.2 nW at ss_cold and 1.28 uW at ff_hot (adc bench,
+CI run of commit cb10989, extracted core). The specification gives power at tt only. The
+stack takes 39.7 nA from VREF at tt, the bias cell about 10 nA, and the comparator's tail and
+trim legs flow all the time, in reset as well. At ff_hot the stack alone draws 1.13 uA from VREF,
+because its subthreshold current grows steeply with temperature. The controller and the kit
+buffers are on VDDD and are not counted.
+
+| Block | Area | Source |
+|---|---|---|
+| Comparator core | 219.4 by 63.5 um, 13,933 um2 | drawn (layout/comparator_core.py) |
+| Reference stack | about 40,000 um2 for 3,360 fingers of 10 um at L = 0.5 um, with its 15 tap capacitors of 2,000 um2 over it | estimate, not drawn |
+| Bias resistor | about 4,000 um2 of rhigh | estimate, not drawn |
+
+The sub-DAC, sampling switch, multiplexer and decision latch are small against the stack and
+are not drawn.
 
 ## Verification
 
-VERIFICATION
+The sign-off command `signoff` runs every bench below at tt, ss_cold and ff_hot (30 fixed-seed
+mismatch samples where a row asks for them) and holds each figure to its row. Its last line is
+the verdict, and only SIGNOFF PASS is signed off.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| adc | whole converter and controller, VREF through 200 Ohm, VIN through 100 kOhm; calibration, then 0.05, 0.27, 0.50, 0.73 and 0.95 V | worst error, calibration length, power, unsettled reads |
+| offset | comparator core, bias cell, sampling switch and decision latch, plates on VSS; the controller's search with one comparison a bit, then a bisection of the residual | offset before trim, trim code, residual, unsettled reads |
+| memory | as offset; ten comparisons 0.25 mV beyond the threshold on each side | disagreements, unsettled reads |
+| hold | sampling switch, sub-DAC and comparator firing, plates stepped 0.4 V each way | drift of X - XR |
+| noise | comparator core and bias cell in the integration phase, .noise | input-referred noise, an estimate |
+| taps | stack with the idle multiplexer's leakage | tap DNL, INL, stack current |
+| stack_powerup | stack from zero with VREF ramped | settling time of every tap to 0.1 LSB |
+| startup | bias cell from zero with a supply ramp | settling time of the bias current |
+| model | block runs of every cell, the model, and the whole converter at tt | code difference, ENOB |
+| logic | controller reset test and the controller's bench around the model, in Icarus | unknown outputs, failures |
+| flow | controller through OpenROAD-flow-scripts on ihp-sg13g2, timed at slow and fast corners with a 5% derate | setup and hold slack, routing violations |
+
+Every bench that reads a comparator decision limits the time step through the evaluation
+(100 ns in the adc bench, 50 ns elsewhere), and counts a read as unsettled when a latch output
+is more than 10% from its rail at the moment of the read. Halving the step moved no threshold
+by more than 0.04 mV (Design failures, latch regeneration).
+
+Four faults are planted in copies of the project, each a patch that the run applies and that
+must make one row or check fail:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| stack_nwell_to_vref | one stack device's n-well on VREF | tap_dnl |
+| tap7_switch_always_on | the pmos of one bus A tap switch with its gate on VSS, which also moves the model's tap voltages | tap_dnl |
+| leg5_row_on_leg6_switch | one row of trim leg 5 drawn on the leg 6 switch trunk in the layout script | LVS of the comparator core |
+| lsb_plates_before_decision | the controller sets the LSB plates from the SAR register before the decision | logic_bench |
