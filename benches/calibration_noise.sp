@@ -121,17 +121,7 @@ while phase lt 2
     let middle = 0
   end
   alter voffset dc = $&middle
-  tran 10n $&stop 0 $&maxstep
-
-  let last = length(time) - 1
-  let finished = time[last] gt 0.999*stop
-  let outp_last = v(outp)[last]
-  let outn_last = v(outn)[last]
-  let cmp_last = v(cmp)[last]
-  let outp_won = outp_last ge 0.9*high & outn_last le 0.1*high & cmp_last ge 0.9*high
-  let outn_won = outn_last ge 0.9*high & outp_last le 0.1*high & cmp_last le 0.1*high
-  let const.unsettled_reads = const.unsettled_reads + 1 - finished*(outp_won + outn_won)
-  let const.decided = cmp_last gt high/2
+.include comparison.control
   setplot const
   destroy all
 

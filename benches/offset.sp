@@ -83,8 +83,8 @@ let high = @vdda[dc]
 let unsettled_reads = 0
 let decided = 0
 
-* Every phase below runs one transient a comparison and reads it at its end. The read is
-* sound when the transient got there and OUTP, OUTN and CMP sit within 10% of their rails.
+* Every phase below runs one transient a comparison (comparison.control) and reads it at
+* its end.
 * The offset before trim is bisected over 128 mV to 1 mV and the residual over 16 mV to
 * 62.5 uV. A residual at the window's edge is printed as the edge, which fails the row.
 let phase = 0
@@ -101,17 +101,7 @@ while phase lt 3
     let middle = 0
   end
   alter voffset dc = $&middle
-  tran 10n $&stop 0 $&maxstep
-
-  let last = length(time) - 1
-  let finished = time[last] gt 0.999*stop
-  let outp_last = v(outp)[last]
-  let outn_last = v(outn)[last]
-  let cmp_last = v(cmp)[last]
-  let outp_won = outp_last ge 0.9*high & outn_last le 0.1*high & cmp_last ge 0.9*high
-  let outn_won = outn_last ge 0.9*high & outp_last le 0.1*high & cmp_last le 0.1*high
-  let const.unsettled_reads = const.unsettled_reads + 1 - finished*(outp_won + outn_won)
-  let const.decided = cmp_last gt high/2
+.include comparison.control
   setplot const
   destroy all
 

@@ -161,6 +161,8 @@ while k lt 16
 end
 """
 
+COMPARISON = (BENCHES / "comparison.control").read_text()
+
 # threshold of X - XR at a trim code, by bisection, each comparison from the operating point
 THRESHOLD = """setplot const
 let high = @vdda[dc]
@@ -184,16 +186,7 @@ let step = 0
 while step lt 13
   let middle = (lower + upper)/2
   alter voffset dc = $&middle
-  tran 10n $&stop 0 $&maxstep
-  let last = length(time) - 1
-  let outp_last = v(outp)[last]
-  let outn_last = v(outn)[last]
-  let cmp_last = v(cmp)[last]
-  let finished = time[last] gt 0.999*stop
-  let outp_won = outp_last ge 0.9*high & outn_last le 0.1*high & cmp_last ge 0.9*high
-  let outn_won = outn_last ge 0.9*high & outp_last le 0.1*high & cmp_last le 0.1*high
-  let const.unsettled_reads = const.unsettled_reads + 1 - finished*(outp_won + outn_won)
-  let const.decided = cmp_last gt high/2
+{comparison}
   setplot const
   destroy all
   if decided
@@ -222,7 +215,7 @@ def threshold_control(codes):
     blocks = []
     for code in codes:
         levels = {f"t{bit}": "$&high" if code >> bit & 1 else "0" for bit in range(7)}
-        blocks.append(THRESHOLD_CODE.format(code=code, tq="0", **levels))
+        blocks.append(THRESHOLD_CODE.format(code=code, tq="0", comparison=COMPARISON, **levels))
     return THRESHOLD.format(codes="\n".join(blocks))
 
 
