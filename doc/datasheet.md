@@ -189,6 +189,10 @@ that ended with timestep too small.
 
 ![Offset before and after trim](figures/offset_histogram.png)
 
+Every plot in this datasheet is drawn by doc/figures.py (`make figures`): the offset histogram
+from the offset runs of the CI run of commit cb10989, the model's plots from the 14 model
+linearity samples named below, and the layout from build/gds/comparator_core.gds.
+
 ## Real-number model
 
 model/jurel_gauge_model.sv is a real-number model of the analog top, driven by the controller
@@ -324,7 +328,10 @@ the verdict, and only SIGNOFF PASS is signed off.
 Every bench that reads a comparator decision limits the time step through the evaluation
 (100 ns in the adc bench, 50 ns elsewhere), and counts a read as unsettled when a latch output
 is more than 10% from its rail at the moment of the read. Halving the step moved no threshold
-by more than 0.04 mV (Design failures, latch regeneration).
+by more than 0.04 mV with the schematic core. With the drawn core and the restore devices it
+was repeated for the offset and memory benches at tt and the offset circuit at ss_cold and
+ff_hot, with no change at their resolutions, but not for the whole-ADC run (Design failures,
+latch regeneration).
 
 Four faults are planted in copies of the project, each a patch that the run applies and that
 must make one row or check fail:

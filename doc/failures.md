@@ -50,9 +50,11 @@ A StrongARM latch simulated with steps far longer than its regeneration time con
 | offset, 50 ns against 25 ns, residual threshold | 0.000 mV | 0.020 mV | 0.000 mV |
 | offset, 100 ns against 50 ns, residual at 0.0625 mV resolution | 0 | 0 | 0 |
 | memory, 50 ns against 25 ns, threshold | under 0.014 mV | under 0.014 mV | under 0.014 mV |
-| offset circuit, extracted core with the restore devices and trtol=1, 50 ns against 25 ns, threshold at the reset code by 11 bisections to 39 uV | not run | 0.000 mV | 0.000 mV |
+| offset circuit, extracted core with the restore devices at 4u and trtol=1, 50 ns against 25 ns, threshold at the reset code by 11 bisections to 39 uV | not run | 0.000 mV | 0.000 mV |
+| offset bench, extracted core with the restore devices at 8u and trtol=1, 50 ns against 25 ns, residual at 0.0625 mV resolution (signoff sim, no mismatch) | 0 | not run | not run |
+| memory bench, same design, 50 ns against 25 ns, threshold (signoff sim, no mismatch) | under 0.016 mV | not run | not run |
 
-The whole-ADC run at tt gave the same five codes (12, 68, 127, 186 and 242) with 100 ns and with 50 ns steps, and took 1278 s and 1855 s of CPU.
+The whole-ADC run at tt gave the same five codes (12, 68, 127, 186 and 242) with 100 ns and with 50 ns steps, and took 1278 s and 1855 s of CPU. That halving was made with the schematic core and has not been repeated with the extracted core and the restore devices.
 
 One offset probe at ff_hot with a 25 ns step (code 0111111, quarter leg on, input near 0.3 mV) stops with timestep too small every time that it runs, 4.7 us after CK rises, while OUTP climbs slowly through the threshold of the latch's input inverter. It passes with trap, with a 12.5 ns or 50 ns step, and without the decision latch. No stop was seen in about 600 comparisons at 50 ns. A transient that stops early is counted as an unsettled read, so such a stop fails its run.
 
@@ -66,7 +68,7 @@ With SAMPLE high at the operating point, the booster's pump and boosted gate flo
 
 ## Offset runs that still stop
 
-With 30 mismatch samples at each corner, 2 of the 90 offset runs stop with timestep too small while the latch resolves near balance (ss_cold sample 8 and ff_hot sample 22). A 10 fA current tolerance stopped the one that failed at tt with the default, but not these two. Both finish with trap or with a 40 ns step, and give residuals of 0.34 and 0.28 mV. Neither change is adopted yet, because neither has been shown by halving or run over all 90 samples. The offset and offset_reads rows stay on the pending list.
+Before the drawn core went into the whole converter, 2 of the 90 offset runs stopped with timestep too small as the latch resolved near balance (ss_cold sample 8 and ff_hot sample 22), and a 10 fA current tolerance had stopped a third. With the drawn core, the restore devices and trtol=1, 4 of the 90 runs stop at node vref instead (CI run of cb10989: tt sample 4 and ss_cold samples 17, 21 and 27), each in a comparison near balance where the restore edge meets the core's own regeneration (restore edge, below). The cause is not mended, and the offset and offset_reads rows stay on the pending list.
 
 ## Decision outputs short of the rail with the drawn core
 
@@ -79,3 +81,7 @@ With the restore devices at 0.15u by 2u and the default trtol, one comparison at
 ## Clocked leg supply kicked the integration nodes
 
 With the extracted core the threshold moved 3.7 mV (tt) and 4.4 mV (ff_hot) from trim code 64 to code 63, where the schematic moves 1.05 mV, while the steps between lower codes stayed near 0.8 to 1.0 mV. The residual after calibration was then up to half of that large step, 1.84 mV at tt and 2.16 mV at ff_hot without mismatch. The drawn source net of trim leg 6 couples 16 fF into its own integration node (8 fF for leg 5), and the clocked supply swung that net from VSS to VDDA at every clock edge, so the leg that conducted kicked its node by about 19 fC at the start of each evaluation. The leg switches now take their source straight from VDDA, unclocked like the tail, and the legs' current flows into the reset devices in reset. The step from code 64 to 63 is then 0.75 mV at ff_hot and -0.1 mV at tt (an overlap, not a gap), and the residuals without mismatch are 0.34, 0.34 and 0.03 mV at tt, ss_cold and ff_hot (signoff sim of the offset bench, extracted core). The legs' current in reset costs about as much as the tail's.
+
+## Trim search wrong at fast devices with slow passives
+
+At the crossing of ff, 1.32 V and 70 C with wcs passives (make crossings, no mismatch), the trim search ends on code 72 with 3.78 mV left, from an offset of -0.5 mV before trim, so at least one trim decision went the wrong way. At the main corners the same circuit ends on code 64 with at most 0.41 mV left. The cause is not found. A likely one is the leakage of the off trim switches, which is largest at ff and 70 C, against leg currents that the slower bias resistance lowers, but no run has shown it. The case is not mended and is listed with the crossings on the pending list.
