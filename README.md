@@ -52,7 +52,10 @@ fills in only in its own decks, so the controller never ran and the bench stoppe
 minutes. The landed commit fills in the path, and the model's figures at tt come from
 `signoff sim signoff/jurel_gauge.toml model --corner tt` of that commit (2604 s): the model
 read 12, 69, 127, 186 and 243 against the transistors' 12, 68, 127, 186 and 242. Everything
-else in the landed commit is as in cb10989 but its documents and pending reasons.
+else in the landed commit is as in cb10989 but its documents, its pending reasons and one
+comparison-read fragment that the offset, memory and model benches now include in place of
+their own copies. The offset and memory decks that signoff writes from it read as before
+(compared at tt), and gave the same figures at tt.
 
 Extracted figures come from the whole circuit with the comparator core extracted from its
 layout and every other block as a schematic with estimated wire loads. The controller's RTL
