@@ -35,7 +35,7 @@ set num_threads=1
 set xtrtol=7
 save v(vdda) v(vddd) v(resetsource) v(insource) v(refsource) v(dsample) v(dck) v(code7) v(code6)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(doneout) v(caldoneout) i(vdda)
-+ v(xadc.outp) v(xadc.outn) i(vrefsource)
++ v(xadc.outp) v(xadc.outn) i(vrefsource) i(vddd)
 
 * 100 ns steps at most, so the latch regenerates near balance (Design failures, latch regeneration)
 tran 1u 9.2m 0 100n
@@ -50,6 +50,13 @@ meas tran analog_current avg i(vdda) from=$&first to=$&last
 meas tran reference_current avg i(vrefsource) from=$&first to=$&last
 let power_nw = -1e9 * (analog_current * v(vdda)[0] + reference_current * v(refsource)[0])
 print power_nw power_conversions
+* VDDD over the same periods: the kit buffers, the clock buffer and the decision latch,
+* whose inverters draw a crowbar current while the winning output climbs through their
+* threshold. The controller is logic in Icarus and draws nothing here. No row judges
+* this figure.
+meas tran digital_current avg i(vddd) from=$&first to=$&last
+let vddd_power_nw = -1e9 * digital_current * v(vddd)[0]
+print vddd_power_nw
 .endc
 
 .end

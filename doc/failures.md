@@ -70,6 +70,10 @@ With SAMPLE high at the operating point, the booster's pump and boosted gate flo
 
 Before the drawn core went into the whole converter, 2 of the 90 offset runs stopped with timestep too small as the latch resolved near balance (ss_cold sample 8 and ff_hot sample 22), and a 10 fA current tolerance had stopped a third. With the drawn core, the restore devices and trtol=1, 4 of the 90 runs stop at node vref instead (CI run of cb10989: tt sample 4 and ss_cold samples 17, 21 and 27), each in a comparison near balance where the restore edge meets the core's own regeneration (restore edge, below). The cause is not mended, and the offset and offset_reads rows stay on the pending list.
 
+A third attempt put a Schmitt trigger in place of each kit inverter of the decision latch (outer devices 0.15u and 0.3u by 8u, feedback pair 0.15u by 8u, high threshold 0.67 V and low threshold 0.41 V at tt in a ramp bench), so that the restore device and the NAND latch would see a sharp edge one after the other instead of regenerating together mid-rail. The stopped comparison of tt sample 4 (input +4 mV from balance, reset code) then finished, and so did all 4 runs at tt and all 30 runs at ss_cold (signoff sim of the offset bench, extracted core). But the memory bench at tt stopped in the same way at 1.109 ms, 15.5 us after CK rose, and at ss_cold the winning output reached the higher trigger threshold so late that two samples read 1 and 11 comparisons unsettled (sample 10: 11 of 23). The trigger was taken out again. In the stopped comparison the node named, vref, sat at 0.9999994 V and moved by under a nanovolt a step up to the stop, as did VCM and the hv divider between them. ngspice reports the first node that fails its convergence test in node order, and vref is the first node that no ideal source fixes, so the name does not point at the cause. The same stop at the same time point came with 10, 20, 50 and 100 Newton iterations a step (itl4). Small changes anywhere (the output saved, the stop time written as 28u instead of its computed value, the 200 Ohm VREF resistance, gmin, trtol, trap, no restore devices) each let the comparison finish, because each changes the time points. The stops therefore sit where two regenerative loops resolve together mid-rail. Three recorded attempts (restore length, trtol, trigger) have not removed them.
+
+The same runs showed what the plain inverter costs on VDDD. In the stopped comparison with the input moved to -4 mV (tt sample 4, reset code), the kit inverter drew 1 to 13 uA for about 3 us while OUTP climbed towards its threshold, and 98 uA at the snap, so VDDD gave 22.6 pC after CK rose in that one comparison, against 4.7 pC with the trigger (same bench, both including the two kit buffers of the bench's SAMPLE and CK lines). The analog power row counts VDDA and VREF only, so this current is outside it.
+
 ## Decision outputs short of the rail with the drawn core
 
 With the extracted comparator core in the offset bench, 25 to 27 of the 28 reads of every run were unsettled. The decision was taken in time (OUTN fell to VSS 11 us after CK at tt), but the winning output rose only as fast as its integration node, because the latch's pmos sources are P and Q. The trim legs charge P and Q at a few nA through about 140 fF of drawn wiring, so OUTP stood at 0.99 V of 1.2 V when it was read 25 us after CK. The decision latch now has a weak pmos from VDDA to each output, gated by that output's own inverter, which lifts the output to VDDA once it has crossed the inverter's threshold. Both are off through reset and until the decision, so OUTP and OUTN keep equal loads.
