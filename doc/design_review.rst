@@ -159,8 +159,11 @@ before it was fixed, and each is now covered by a row of the project's configura
        After those repairs one offset sample at tt still stopped as the latch resolved near
        balance, so the offset and memory benches set the current tolerance to 10 fA. A
        transient that stops early counts as an unsettled read. With the drawn core and the
-       decision latch's restore devices, a few offset runs stop again at node vref near
-       balance (tt sample 4 of 30), so the offset rows stay on the pending list.
+       decision latch's restore devices, 4 of the 90 offset runs stop again near balance
+       (CI run of dda736f: tt sample 4, ss_cold samples 17, 21 and 27), where the restore
+       device and the NAND latch regenerate together mid-rail. Three recorded attempts
+       (restore length, trtol, a Schmitt trigger in place of the inverters) did not remove
+       them, so the offset rows stay on the pending list. Not mended.
      - Every bench of CI, at every corner; rows offset_reads and memory_reads.
    * - L5
      - serious

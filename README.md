@@ -2,11 +2,13 @@
 
 Jurel-Gauge is an always-on 8-bit, 1 kS/s successive-approximation ADC for power-management
 chips on IHP SG13G2. It digitizes scaled rail and battery voltages for brown-out and wake
-decisions, trims its comparator offset after every reset, and draws well under 100 nW with
-the reference current. Every block is drawn as transistors, the comparator core is laid out
-and simulated extracted in the whole converter, the controller is synthesizable
-SystemVerilog that runs in ngspice through d_cosim and through the kit's OpenROAD flow, and a
-real-number model takes its parameters from block runs at each corner.
+decisions, trims its comparator offset after every reset, and draws 76 nW from VDDA and VREF at
+tt, within the specification's 100 nW. VDDD, mostly for its decision latch, draws about three
+times that at tt, which the specification's power row does not count (datasheet, area and
+power). Every block is drawn as transistors, the comparator core is laid out and simulated
+extracted in the whole converter, the controller is synthesizable SystemVerilog that runs in
+ngspice through d_cosim and through the kit's OpenROAD flow, and a real-number model takes its
+parameters from block runs at each corner.
 
 The DAC is a stack of 16 diode-connected sg13_lv pmos devices across the 1.0 V reference,
 each in its own n-well tied to its source. Equal current forces equal drops, so the 17 taps
@@ -44,18 +46,12 @@ parameters, and the limits of use.
 ## Results
 
 The table gives every row of the specification and of the project's own configuration at
-every corner, from `bash .ci/run` on a clean clone of commit cb10989 on 2026-12-23, except the
-model's rows at tt. That run ended SIGNOFF PASS for the comparator_core configuration and
-SIGNOFF FAIL for jurel_gauge, in 4294 s on 8 cores. Its only failed row was model_agreement:
-the model bench's own whole-ADC deck still named the controller as `$ROOT/...`, which signoff
-fills in only in its own decks, so the controller never ran and the bench stopped after 35
-minutes. The landed commit fills in the path, and the model's figures at tt come from
-`signoff sim signoff/jurel_gauge.toml model --corner tt` of that commit (2604 s): the model
-read 12, 69, 127, 186 and 243 against the transistors' 12, 68, 127, 186 and 242. Everything
-else in the landed commit is as in cb10989 but its documents, its pending reasons and one
-comparison-read fragment that the offset, memory and model benches now include in place of
-their own copies. The offset and memory decks that signoff writes from it read as before
-(compared at tt), and gave the same figures at tt.
+every corner, from `bash .ci/run` on a clean clone of commit dda736f on 2026-12-23, with an
+empty HOME. That run ended SIGNOFF PASS for the comparator_core configuration and SIGNOFF OPEN
+for jurel_gauge (rc 0) in 4863 s on 8 cores, with runs outside CI beside it at a lower
+priority (below). Its only open rows are offset and offset_reads: the same 4 of the 90
+offset runs as before stop with timestep too small. The submitted commit differs from dda736f
+only in its documents and the pending reasons.
 
 Extracted figures come from the whole circuit with the comparator core extracted from its
 layout and every other block as a schematic with estimated wire loads. The controller's RTL
@@ -73,8 +69,9 @@ runs in Icarus through d_cosim.
 | core_noise, comparator_core configuration | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | extracted | met |
 | tap_dnl, 30 samples | at most 0.9 LSB | 0.078 LSB | 0.067 LSB | 0.085 LSB | schematic | met |
 | bias_startup | at most 100 us | 52.3 us | 69.4 us | 30.2 us | schematic | met |
-| model_agreement, model against transistors | at most 1 LSB | 1 LSB | | | model, extracted | met (signoff sim of the landed commit) |
+| model_agreement, model against transistors | at most 1 LSB | 1 LSB | | | model, extracted | met |
 | enob, model, stretch | at least 7.3 bit | 7.72 bit | 7.59 bit | 7.77 bit | model | met |
+| VDDD power at 1 kS/s, kit buffers and decision latch (no row) | | 234 nW | 20.7 nW | 1.20 uW | extracted | printed only |
 | logic_bench, controller bench around the model | 0 failures | 0 | | | RTL and model | met |
 | logic_reset, Icarus | 0 unknown outputs | 0 | | | RTL | met |
 | flow_setup, slow and fast, 5% derate | at least 0 ns | 8.009 ns | | | routed | met |
@@ -93,60 +90,68 @@ faults were all caught (tap_dnl for the stack's well and the always-on tap switc
 layout slip, logic_bench for the controller slip). The offset of every sample before and after
 trim is tabled in the datasheet.
 
-The offset rows stay pending because 4 of the 90 offset runs stop with timestep too small at
-node vref, as the decision latch's restore edge meets the core's regeneration near balance.
-Every run that finished gave a residual under 0.53 mV. The restore devices and time-step
-settings tried are recorded in Design failures.
+The offset rows stay pending because 4 of the 90 offset runs stop with timestep too small
+(tt sample 4, ss_cold samples 17, 21 and 27), where the decision latch's restore device and
+its NAND latch regenerate together mid-rail near balance. Every run that finished gave a
+residual under 0.53 mV. Three attempts are recorded in Design failures (restore device length,
+trtol, and a Schmitt trigger in place of the latch's inverters); none removed the stops, and
+the rows need the specification owner's decision (an out_of_reach entry) or a new circuit.
 
-Time of each bench in the CI run of cb10989, as the wall time of one run with CI's other
-runs beside it:
+Time of each bench in the CI run of dda736f, as the wall time of one run with CI's other runs
+and the runs outside CI beside it:
 
 | Bench | Runs in CI | Time of one run |
 |---|---|---|
-| adc | 3 | 50 to 54 min |
-| model | 3 | 8 min at ss_cold and ff_hot; 43 min at tt, with its whole-ADC run (signoff sim of the landed commit, alone on the machine but for runs outside CI) |
-| offset | 90 | about 3 min |
-| memory | 3 | about 9 min |
-| hold | 3 | about 4 min |
-| flow | 1 | 5 min |
-| startup | 3 | under 2 min |
-| noise | 3, and 3 in comparator_core | under 1 min |
+| adc | 3 | 41 to 44 min |
+| model | 3 | under 4 min at ss_cold and ff_hot; 45 min at tt, with its whole-ADC run |
+| offset | 90 | 96 to 134 s (175 min of CPU in all) |
+| memory | 3 | 4 to 5 min |
+| hold | 3 | about 2 min |
+| flow | 1 | 2.5 min |
+| startup | 3 | under 1 min |
+| noise | 3, and 3 in comparator_core | under 15 s |
 | taps | 90, and 180 more for the two planted stack and multiplexer faults | about 1 s |
-| stack_powerup | 3 | under 1 min |
-| logic | 1, and 1 more for the planted controller fault | 12 s |
+| stack_powerup | 3 | 1 s |
+| logic | 1, and 1 more for the planted controller fault | 6 s |
 
-CI's wall time is set by the order of the specification's rows. The model bench, whose tt run
-holds a whole-ADC simulation of about 50 minutes, starts only once the 90 offset runs have
-started, about 35 minutes in, so with that run complete CI should take about 95 minutes on 8
-cores (an estimate from the run above, not a measured run). That is three times the 30
-minutes that CI aims at.
+CI's wall time is set by the order of the specification's rows. The 90 offset runs fill the
+five cores that the adc runs leave for their first 35 minutes, and the model bench, whose tt run
+holds a whole-ADC simulation, starts only then and ends 45 minutes later, at 80 minutes. That
+is well within the 120-minute limit and far over the 30 minutes that CI aims at; the aim is
+not met. Nearly all of it is four whole-ADC transients (9.2 ms each, about 620 MOS devices, at
+most 100 ns steps) and the 90 offset searches of 23 comparisons each.
 
 ## Runs outside CI
 
-Each run below is a make target outside CI, run in this landing's session with `signoff sim`
-on the configurations in signoff/outside_ci. The design of each run is stated where it differs
-from the landed one, whose decision latch has restore devices of 0.15u by 8u.
+Each run below is a make target outside CI, run with `signoff sim` on the configurations in
+signoff/outside_ci, in this session or the one before as each paragraph says. The design of
+each run is stated where it differs from the present one, whose decision latch has restore
+devices of 0.15u by 8u; the design has not changed between the two sessions.
 
 **Crossings** (`make crossings`, no mismatch). The shortest bench of each block at the four
-crossings that the specification's ranges allow:
+crossings that the specification's ranges allow. The two left-hand columns were run again in
+this session on the present design (`signoff sim` of the crossings' benches, one corner a
+call, as the make target does); the two right-hand columns come from the session before, on
+the same design:
 
 | Figure | Limit | ss, 1.08 V, 0 C, wcs | ff, 1.08 V, 70 C, bcs | ss, 1.08 V, 0 C, bcs | ff, 1.32 V, 70 C, wcs |
 |---|---|---|---|---|---|
 | Tap DNL | at most 0.9 LSB | 0.0019 LSB | 0.0002 LSB | 0.0019 LSB | 0.0003 LSB |
 | Stack settling | at most 20 ms | 10.4 ms | 0.012 ms | 8.45 ms | 0.016 ms |
 | Bias start-up | at most 100 us | 69.4 us | 32.0 us | 42.7 us | 46.1 us |
-| Hold drift | at most 1 mV | 0.078 mV | stopped | 0.134 mV | 0.133 mV |
-| Memory disagreements | 0 | 0 | 1, missed | 0 | 0 |
-| Offset residual | at most 1.9 mV | stopped | 0.28 mV | 0.41 mV | 3.78 mV, missed |
-| Noise | at most 1.0 mV | 0.67 mV | 0.47 mV | 0.72 mV | 0.50 mV |
-| Design | | restore at 4u | restore at 4u | landed | landed |
+| Hold drift | at most 1 mV | 0.078 mV | 0.156 mV | 0.134 mV | 0.133 mV |
+| Memory disagreements | 0 | 0 | 0 | 0 | 0 |
+| Offset residual | at most 1.9 mV | 0.34 mV | 0.094 mV | 0.41 mV | 3.78 mV, missed |
+| Noise | at most 1.0 mV | 0.66 mV | 0.46 mV | 0.72 mV | 0.50 mV |
 
-At ff, 1.32 V, 70 C with slow passives the trim search ends on code 72 with 3.78 mV left,
-from an offset of only -0.5 mV before trim, so one trim decision went the wrong way there. The
-two stops are timestep too small at node vref, as in the offset rows. These misses are not
-mended and stay listed in signoff/pending.
+At ff, 1.32 V, 70 C with slow passives the trim search ends on code 72 with 3.78 mV left, from
+an offset of only -0.5 mV before trim. Printing its comparisons one by one shows why: there,
+eight trim codes move the threshold by only about 0.45 mV, so the trial of bit 3 still read
+the threshold above zero and kept the bit, while the quarter leg moves it by 3.9 mV instead of
+about 0.1 mV (Design failures, trim search wrong at fast devices with slow passives). The
+cause is not found, and the crossing stays listed in signoff/pending.
 
-**Offset drift** (`make offset-drift`, review case R1, tt, 30 samples). The trim is found at
+**Offset drift** (`make offset-drift`, review case R1, tt, 30 samples, run in the session before). The trim is found at
 0 C, kept while the die is set to 70 C, and found again. All 30 samples ran to the end with no
 unsettled read. The residual is 0.03 to 0.41 mV after the calibration at 0 C and 0.03 to
 0.66 mV after the calibration at 70 C, but with the cold trim kept at 70 C it exceeds 1.9 mV in
@@ -154,7 +159,7 @@ unsettled read. The residual is 0.03 to 0.41 mV after the calibration at 0 C and
 range, which is why the controller recalibrates in place of every 1024th conversion (about
 once a second at 1 kS/s).
 
-**Calibration noise** (`make calibration-noise`, review case R3, tt, no mismatch). The
+**Calibration noise** (`make calibration-noise`, review case R3, tt, no mismatch, run in the session before). The
 controller's own votes run with a seeded comparator noise of 0.469 mV (the noise bench's
 estimate at tt) and kT/C of 0.217 mV drawn on each of X and XR at every comparison. Of 30
 seeds, 27 ran to the end: 16 found code 64 (residual 0.34 mV, as without noise), 10 found 65
@@ -162,7 +167,7 @@ seeds, 27 ran to the end: 16 found code 64 (residual 0.34 mV, as without noise),
 were cut by the 30-minute limit of a run while the machine carried about 25 jobs, and were not
 run again.
 
-**Misuse** (`make misuse`, tt and ff_hot, no mismatch). One whole-ADC run at each corner
+**Misuse** (`make misuse`, tt and ff_hot, no mismatch, run in the session before). One whole-ADC run at each corner
 converts -0.1 V, 1.1 V and 0.5 V, then 0.5 V again with the clock held high for 32 periods
 (2 ms) from the first MSB trial, then 0.73 V cut by RST_N low for one period in its LSB
 search, then 0.27 V after the new calibration. Both corners gave the same codes and no run
@@ -181,14 +186,46 @@ The controller's bench around the model covers RST_N low early and late in each 
 cycles of a conversion and each of the 61 cycles of the calibration, and inputs of -0.2, -0.01,
 1.01 and 1.3 V, each followed by a correct conversion.
 
-**Soak** (`make soak`). The deck and its configuration are built. Its five runs at ss_cold,
-each about an hour of CPU, were started and stopped to give CI the machine, and have not run
-to the end.
+**Soak** (`make soak`, run in this session, ss_cold, 5 mismatch samples, about 60 minutes of
+CPU a run). Ten conversions back to back after the calibration, cycling through 1 mV above
+tap 4, 1 mV below tap 12 and 0.49 V, every code judged against VIN at its sampling instant. No
+run stopped and none of the 109 decisions of a run was read unsettled. The row misses: the
+worst error is 2.16 LSB against a limit of 1.5 LSB.
 
-**Model linearity** (`make model-linearity`). Only 14 of the 30 samples at tt ran, on the
-design with 4u restore devices: DNL at most 0.086 LSB and INL at most 0.14 LSB over 256 codes,
-no missing code, and residual offsets of 0.05 to 0.33 mV after the model's calibration. The
-runs at ss_cold and ff_hot were not made.
+| Sample | Codes, conversions 1 to 10 | Worst error |
+|---|---|---|
+| 1 | 64, 191, 124, 64, 191, 124, 64, 191, 124, 64 | 0.94 LSB |
+| 2 | 63, 191, 124, 63, 191, 124, 63, 191, 124, 63 | 0.94 LSB |
+| 3 | 61, 190, 125, 63, 191, 124, 63, 191, 124, 63 | 2.13 LSB, first conversion |
+| 4 | 63, 191, 124, 63, 191, 124, 63, 191, 124, 63 | 0.94 LSB |
+| 5 | 61, 190, 125, 63, 191, 124, 64, 191, 124, 64 | 2.16 LSB, first conversion |
+
+The input of the tap-4 case follows tap 4 itself, so VIN at each sampling instant shows where
+tap 4 stood. In samples 3 and 5 it stood 19 mV low at the first conversion (4.9 ms), 1.5 mV
+low at the fourth and settled by the seventh; in the other samples it stood within 1 mV from
+the first. The bench's operating point came from ngspice's transient fallback (gmin and source
+stepping both failed), which leaves the stack far from its settled taps at time zero, and the
+bench releases RST_N 0.1 ms after that, where the datasheet asks for the stack's wait (up to
+10.4 ms at ss_cold without mismatch). The misses therefore come from conversions made while
+tap 4 was still moving, which the limits of use forbid; whether a settled converter meets the
+row at those inputs in samples 3 and 5 this run does not show. A bench that waits for the stack before releasing RST_N, or an operating point that
+converges without the fallback, is needed to judge the soak row. It stays listed in
+signoff/pending.
+
+**Model linearity** (`make model-linearity`, run in this session, 30 samples a corner). The
+model's DNL and INL over all 256 codes, and its calibration, with each mismatch sample's
+parameters from that sample's block runs:
+
+| Corner | Samples with parameters | DNL, worst | INL, worst | Offset before trim | Residual after the model's calibration |
+|---|---|---|---|---|---|
+| tt | 28 of 30 | 0.120 LSB | 0.146 LSB | -12.05 to +10.01 mV | 0.001 to 0.361 mV |
+| ss_cold | 24 of 30 | 0.098 LSB | 0.128 LSB | -11.18 to +8.62 mV | at most 0.321 mV |
+| ff_hot | 29 of 30 | 0.182 LSB | 0.160 LSB | -9.24 to +9.43 mV | at most 0.371 mV |
+
+No sample that ran has a missing code, and all are far inside the 1 LSB of the row. Each of the
+9 samples without parameters lost one of its threshold runs to timestep too small (tt 17 and
+29; ss_cold 2, 12, 17, 20, 23 and 27; ff_hot 27), the stop of the offset rows, so the row is
+not measured at every sample and stays listed in signoff/pending.
 
 ## Use
 

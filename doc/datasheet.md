@@ -3,7 +3,8 @@
 Jurel-Gauge is an 8-bit, 1 kS/s successive-approximation ADC for always-on supervision in
 power-management chips on IHP SG13G2. It converts scaled rail and battery voltages from 0 to
 VREF (1.0 V) for brown-out and wake decisions, calibrates its comparator offset after every
-reset, and draws well under 100 nW from its analog supply and reference together.
+reset, and draws 76 nW at tt from its analog supply and reference together; VDDD, which
+feeds its decision latch and control-line buffers, draws 234 nW more (area and power).
 
 ## Design
 
@@ -110,8 +111,9 @@ schematic with estimated wire loads, and the controller's RTL in Icarus through 
 Corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
 1.32 V, 70 C, bcs passives), all with VREF = 1.0 V.
 
-All figures in this section come from the CI run of commit cb10989 (`bash .ci/run` on a clean clone), unless
-a row names another run. "Extracted" means the whole circuit with the comparator core
+All figures in this section come from the CI run of commit dda736f (`bash .ci/run` on a clean clone), unless
+a row names another run. Every figure of that run that the run of commit cb10989 also gave is
+the same, to the last digit printed, offset run by offset run. "Extracted" means the whole circuit with the comparator core
 extracted from its layout; "schematic" means blocks that hold no drawn cell; "model" means the
 real-number model with its parameters from that run's block simulations.
 
@@ -121,6 +123,7 @@ real-number model with its parameters from that run's block simulations.
 | Codes of those five inputs (ideal 12.8, 69.1, 128.0, 186.9, 243.2) | | 12, 68, 127, 186, 242 | 12, 68, 127, 186, 242 | 11, 68, 127, 185, 242 | extracted |
 | Calibration, reset release to CAL_DONE | at most 64 cycles | 60.9 | 60.9 | 60.9 | extracted |
 | Analog power with the reference current at 1 kS/s, over four conversion periods | at most 100 nW at tt | 75.9 nW | 21.2 nW | 1280 nW | extracted |
+| VDDD power at 1 kS/s, same periods: kit buffers and decision latch (no row) | | 234 nW | 20.7 nW | 1200 nW | extracted |
 | Residual offset after calibration, 30 samples | at most 1.9 mV | 0.03 to 0.47 mV (29 runs) | 0.03 to 0.41 mV (27 runs) | 0.03 to 0.53 mV (30 runs) | extracted |
 | Offset before trim, same samples | | -12.5 to 10.5 mV | -11.5 to 8.5 mV | -9.5 to 9.5 mV | extracted |
 | Comparator input-referred noise, an estimate from .noise | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | extracted |
@@ -133,7 +136,7 @@ real-number model with its parameters from that run's block simulations.
 | Drift of X - XR through a conversion, plates 0.4 V each way, comparator firing | at most 1 mV | 0.077 mV | 0.071 mV | 0.163 mV | extracted |
 | Comparisons 0.25 mV beyond the threshold read the other side (ten each side) | 0 | 0 | 0 | 0 | extracted |
 | Decisions read more than 10% from a rail, whole-ADC run (69 reads) | 0 | 0 | 0 | 0 | extracted |
-| Model against transistors, worst code difference on the five inputs (signoff sim of the model bench at tt, landed commit) | at most 1 LSB | 1 LSB (12, 69, 127, 186, 243 against 12, 68, 127, 186, 242) | | | model and extracted |
+| Model against transistors, worst code difference on the five inputs | at most 1 LSB | 1 LSB (12, 69, 127, 186, 243 against 12, 68, 127, 186, 242) | | | model and extracted |
 | ENOB near Nyquist, 2048 conversions of a 499.5 Hz sine with noise | at least 7.3 bit (stretch) | 7.72 bit | 7.59 bit | 7.77 bit | model |
 | Controller bench around the model, failures | 0 | 0 | | | model |
 | Controller reset test, unknown outputs | 0 | 0 | | | RTL |
@@ -151,7 +154,7 @@ read one code below the schematic's, which puts the worst error at 1.38 LSB.
 
 The offset before trim (mV, at the reset code with the quarter leg off, to 1 mV), the trim code
 that the calibration found, and the residual after calibration (mV, to 0.0625 mV) of every
-mismatch sample, from the offset bench in the CI run of commit cb10989 (extracted core). "stopped" marks a run
+mismatch sample, from the offset bench in the CI run of commit dda736f (extracted core). "stopped" marks a run
 that ended with timestep too small.
 
 | Sample | tt before | tt trim | tt after | ss_cold before | ss_cold trim | ss_cold after | ff_hot before | ff_hot trim | ff_hot after |
@@ -190,8 +193,8 @@ that ended with timestep too small.
 ![Offset before and after trim](figures/offset_histogram.png)
 
 Every plot in this datasheet is drawn by doc/figures.py (`make figures`): the offset histogram
-from the offset runs of the CI run of commit cb10989, the model's plots from the 14 model
-linearity samples named below, and the layout from build/gds/comparator_core.gds.
+from the offset runs of the CI run of commit dda736f, the model's plots from the 28 model
+linearity samples at tt named below, and the layout from build/gds/comparator_core.gds.
 
 ## Real-number model
 
@@ -203,7 +206,7 @@ comparator's threshold at three trim codes (offset and trim step), the droop of 
 the switches open, and the input-referred noise from the noise bench. kT/C noise is drawn on
 X and XR at every sampling edge and comparator noise at every decision, both seeded.
 
-The parameters that the model took at each corner, printed by the model bench of the CI run of commit cb10989
+The parameters that the model took at each corner, printed by the model bench of the CI run of commit dda736f
 (every one of them is also in the bench's model.params):
 
 | Parameter | tt | ss_cold | ff_hot |
@@ -225,13 +228,18 @@ The parameters that the model took at each corner, printed by the model bench of
 | Codes of the five inputs, noiseless | 12, 69, 127, 186, 243 | 12, 69, 128, 186, 243 | 12, 69, 128, 186, 243 |
 | ENOB near Nyquist, with noise | 7.72 bit | 7.59 bit | 7.77 bit |
 
-With the parameters of 14 mismatch samples at tt (make model-linearity, run in this landing's
-session on the design with the restore devices at 4u), the model's DNL is at most 0.086 LSB and
-its INL at most 0.14 LSB over all 256 codes, with no missing code, and its calibration leaves
-0.05 to 0.33 mV of offset from -12.1 to +3.0 mV before trim. The DNL steps at the segment
-boundaries, largest at codes 64, 128 and 192, where the tap error of a segment meets the
-sub-DAC's interpolation. The runs at ss_cold and ff_hot, and the other 16 samples at tt, were
-not made.
+With the parameters of 28 of the 30 mismatch samples at tt (make model-linearity, run in
+this session on the present design), the model's DNL is at most 0.120 LSB (sample 18) and its
+INL at most 0.146 LSB (sample 24) over all 256 codes, with no missing code, and its
+calibration leaves 0.001 to 0.361 mV of offset from -12.05 to +10.01 mV before trim. Samples 17
+and 29 gave no parameters: one of their threshold runs stopped with timestep too small, the
+same stop as in the offset rows. At ss_cold 24 of 30 samples gave DNL at most 0.098 LSB, INL at most
+0.128 LSB and residuals of at most 0.321 mV from -11.18 to +8.62 mV before trim; at ff_hot 29
+of 30 gave DNL at most 0.182 LSB, INL at most 0.160 LSB and residuals of at most 0.371 mV from
+-9.24 to +9.43 mV. Each of the 7 missing samples at those corners lost a threshold run to the
+same stop. The DNL steps at the segment boundaries, largest at codes 64,
+128 and 192, where the tap error of a segment meets the sub-DAC's interpolation. The plots
+below are drawn from those 28 samples.
 
 ![Transfer function](figures/transfer.png)
 
@@ -290,11 +298,19 @@ squares.
 
 Analog power at 1 kS/s, from VDDA and VREF together and averaged over four conversion periods
 after calibration, is 75.9 nW at tt, 21.2 nW at ss_cold and 1.28 uW at ff_hot (adc bench,
-CI run of commit cb10989, extracted core). The specification gives power at tt only. The
+CI run of commit dda736f, extracted core). The specification gives power at tt only. The
 stack takes 39.7 nA from VREF at tt, the bias cell about 10 nA, and the comparator's tail and
 trim legs flow all the time, in reset as well. At ff_hot the stack alone draws 1.13 uA from VREF,
-because its subthreshold current grows steeply with temperature. The controller and the kit
-buffers are on VDDD and are not counted.
+because its subthreshold current grows steeply with temperature.
+
+VDDD is not in the specification's power row, but the same bench averages it over the same
+periods: 234 nW at tt, 20.7 nW at ss_cold and 1.20 uW at ff_hot (adc bench, CI run of commit
+dda736f, extracted core). It feeds the kit buffers of the control lines, the bench's clock
+buffer and the decision latch; the controller runs as logic in Icarus and its own current is
+not simulated. Most of the tt figure is the decision latch: each winning output climbs
+through its inverter's threshold at the rate of the integration node, and the inverter
+conducts from VDDD to VSS for a few us every decision (Design failures, crowbar current of
+the decision latch on VDDD). Budget VDDD for it.
 
 | Block | Area | Source |
 |---|---|---|
@@ -332,6 +348,13 @@ by more than 0.04 mV with the schematic core. With the drawn core and the restor
 was repeated for the offset and memory benches at tt and the offset circuit at ss_cold and
 ff_hot, with no change at their resolutions, but not for the whole-ADC run (Design failures,
 latch regeneration).
+
+Longer runs are kept outside CI and recorded in the README with their runs: the crossings of
+process, supply, temperature and passives (three of four meet every figure; fast devices at
+1.32 V and 70 C with slow passives miss the offset row with 3.78 mV), the soak (three of five
+samples at ss_cold within 0.94 LSB; two miss with 2.13 and 2.16 LSB in their first conversion,
+made before the stack had settled), offset drift, calibration noise, misuse, and the model's
+linearity.
 
 Four faults are planted in copies of the project, each a patch that the run applies and that
 must make one row or check fail:

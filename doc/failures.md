@@ -89,3 +89,13 @@ With the extracted core the threshold moved 3.7 mV (tt) and 4.4 mV (ff_hot) from
 ## Trim search wrong at fast devices with slow passives
 
 At the crossing of ff, 1.32 V and 70 C with wcs passives (make crossings, no mismatch), the trim search ends on code 72 with 3.78 mV left, from an offset of -0.5 mV before trim, so at least one trim decision went the wrong way. At the main corners the same circuit ends on code 64 with at most 0.41 mV left. The cause is not found. A likely one is the leakage of the off trim switches, which is largest at ff and 70 C, against leg currents that the slower bias resistance lowers, but no run has shown it. The case is not mended and is listed with the crossings on the pending list.
+
+A closer look at that crossing (the offset bench's deck of that run, comparisons printed one by one) shows which decision went wrong and why it looked right to the search. Trim code 64 puts the threshold between 0 and +1 mV, and code 72 with the quarter leg off between 0 and +0.125 mV, so eight codes move it by only about 0.45 mV there, against about 6 mV at the main corners. The trial of bit 3 therefore read the threshold still above zero and kept the bit. Turning the quarter leg on at code 72 then moved the threshold to -3.84 mV, about thirty times the 0.1 mV that a quarter leg should give. In the operating point of reset the quarter leg carries 115 pA on its own side and its off switch leaks 15 pA, as designed, so the large shift arises in the evaluation, not in the leg currents of reset. Why the binary legs lose their weight at this crossing while the quarter leg gains it is not found.
+
+## Crowbar current of the decision latch on VDDD
+
+The adc bench now also averages the current from VDDD over the same four conversion periods as the analog power. In the CI run of commit dda736f it gave 234 nW at tt, 20.7 nW at ss_cold and 1.20 uW at ff_hot, against analog power of 75.9, 21.2 and 1280 nW. VDDD feeds the kit buffers of the control lines, the bench's clock buffer and the decision latch. The spread between corners points at the latch: each winning output climbs through its kit inverter's threshold at the rate of its integration node, a few us a decision, and the inverter conducts from VDDD to VSS all that time (22.6 pC in one offset-bench comparison at tt, Offset runs that still stop). The specification's power row counts VDDA and VREF only, so the row is met, but a user who budgets the whole converter's supply would count this current. The Schmitt trigger tried against the offset stops cut the charge of that comparison to 4.7 pC, and was taken out again because its high threshold left two ss_cold samples unsettled. Not mended; a current-starved trigger with a lower high threshold is the next step.
+
+## Soak conversions before the stack settled
+
+`make soak` (five samples at ss_cold, ten conversions back to back) read 61 in place of 63 or 64 for the first conversion, 1 mV above tap 4, in samples 3 and 5: errors of 2.13 and 2.16 LSB against a limit of 1.5 LSB. The input of that case follows tap 4, and it shows tap 4 at 0.2309 V at that moment (4.9 ms), 19 mV below where it settled by the seventh conversion; in the other three samples it was within 1 mV from the first conversion, and their worst error is 0.94 LSB. Every run's operating point came from ngspice's transient fallback after gmin and source stepping failed, so the stack starts the transient far from its settled taps, and the bench releases RST_N 0.1 ms in, where the datasheet's limits of use ask for the stack's wait first. The adc bench of CI starts the same way (signoff notes its transient fallback) and met its rows, but its margin to this effect has not been measured. Not mended: the soak bench should wait for the stack before releasing RST_N, and the whole-ADC operating point should converge without the fallback.
