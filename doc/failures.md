@@ -98,4 +98,4 @@ The adc bench now also averages the current from VDDD over the same four convers
 
 ## Soak conversions before the stack settled
 
-`make soak` (five samples at ss_cold, ten conversions back to back) read 61 in place of 63 or 64 for the first conversion, 1 mV above tap 4, in samples 3 and 5: errors of 2.13 and 2.16 LSB against a limit of 1.5 LSB. The input of that case follows tap 4, and it shows tap 4 at 0.2309 V at that moment (4.9 ms), 19 mV below where it settled by the seventh conversion; in the other three samples it was within 1 mV from the first conversion, and their worst error is 0.94 LSB. Every run's operating point came from ngspice's transient fallback after gmin and source stepping failed, so the stack starts the transient far from its settled taps, and the bench releases RST_N 0.1 ms in, where the datasheet's limits of use ask for the stack's wait first. The adc bench of CI starts the same way (signoff notes its transient fallback) and met its rows, but its margin to this effect has not been measured. Not mended: the soak bench should wait for the stack before releasing RST_N, and the whole-ADC operating point should converge without the fallback.
+`make soak` (five samples at ss_cold, ten conversions back to back) read 61 in place of 63 or 64 for the first conversion, 1 mV above tap 4, in samples 3 and 5: errors of 2.13 and 2.16 LSB against a limit of 1.5 LSB. The input of that case follows tap 4, and it shows tap 4 at 0.2309 V at that moment (4.9 ms), 19 mV below where it settled by the seventh conversion; in the other three samples it was within 1 mV from the first conversion, and their worst error is 0.94 LSB. Every run's operating point came from ngspice's transient fallback after gmin and source stepping failed, so the stack starts the transient far from its settled taps, and the bench releases RST_N 0.1 ms in, where the datasheet's limits of use ask for the stack's wait first. The adc bench of CI starts the same way (signoff notes its transient fallback) and met its rows, but its margin to this effect has not been measured. An operating point alone of sample 3's deck, with VIN held at 0.49 V or 0.05 V by a plain source, fails the same way and leaves the taps at 0.415, 0.426 and 0.472 V for taps 4, 8 and 12; the same deck with the kit's corner models in place of their mismatch versions converges by gmin stepping with the taps at 0.2500, 0.5000 and 0.7500 V, as does the adc bench's deck at ss_cold. Nodesets on the fifteen taps at k/16 of VREF, and gmin at 1e-12, did not make the mismatch deck converge; which node stops it is not found. Not mended: the soak bench should wait for the stack before releasing RST_N, and the whole-ADC operating point should converge without the fallback.
