@@ -3,8 +3,8 @@
 Jurel-Gauge is an always-on 8-bit, 1 kS/s successive-approximation ADC for power-management
 chips on IHP SG13G2. It digitizes scaled rail and battery voltages for brown-out and wake
 decisions, trims its comparator offset after every reset, and draws 76 nW from VDDA and VREF at
-tt, within the specification's 100 nW. VDDD, mostly for its decision latch, draws about three
-times that at tt, which the specification's power row does not count (datasheet, area and
+tt, within the specification's 100 nW. VDDD, by an estimate mostly for its decision latch, draws
+about three times that at tt, which the specification's power row does not count (datasheet, area and
 power). Every block is drawn as transistors, the comparator core is laid out and simulated
 extracted in the whole converter, the controller is synthesizable SystemVerilog that runs in
 ngspice through d_cosim and through the kit's OpenROAD flow, and a real-number model takes its
@@ -51,7 +51,7 @@ empty HOME. That run ended SIGNOFF PASS for the comparator_core configuration an
 for jurel_gauge (rc 0) in 4863 s on 8 cores, with runs outside CI beside it at a lower
 priority (below). Its only open rows are offset and offset_reads: the same 4 of the 90
 offset runs as before stop with timestep too small. The submitted commit differs from dda736f
-only in its documents and the pending reasons.
+only in its documents, the model plots and the pending reasons.
 
 Extracted figures come from the whole circuit with the comparator core extracted from its
 layout and every other block as a schematic with estimated wire loads. The controller's RTL

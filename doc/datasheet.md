@@ -307,9 +307,10 @@ VDDD is not in the specification's power row, but the same bench averages it ove
 periods: 234 nW at tt, 20.7 nW at ss_cold and 1.20 uW at ff_hot (adc bench, CI run of commit
 dda736f, extracted core). It feeds the kit buffers of the control lines, the bench's clock
 buffer and the decision latch; the controller runs as logic in Icarus and its own current is
-not simulated. Most of the tt figure is the decision latch: each winning output climbs
-through its inverter's threshold at the rate of the integration node, and the inverter
-conducts from VDDD to VSS for a few us every decision (Design failures, crowbar current of
+not simulated. The spread between corners points at the decision latch for most of the tt
+figure, an estimate that no run has split by block: each winning output climbs through its
+inverter's threshold at the rate of the integration node, and the inverter conducts from VDDD
+to VSS for a few us every decision (22.6 pC in one offset-bench comparison at tt) (Design failures, crowbar current of
 the decision latch on VDDD). Budget VDDD for it.
 
 | Block | Area | Source |
