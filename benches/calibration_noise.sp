@@ -7,11 +7,9 @@ comparator calibration by the controller's majority votes with seeded comparator
 .param open=2.2u
 .param fire=3u
 .param settle=25u
-.csparam stop={fire + settle}
+.csparam strobe={fire + settle}
+.csparam stop={fire + settle + 0.2u}
 .csparam maxstep=50n
-
-* current tolerance of 10 fA, as in the offset bench
-.option abstol=1e-14
 
 * noise sizes
 * comparator_noise is vn_rms_mv of the noise bench at tt on the extracted core. hold_x and
@@ -33,8 +31,10 @@ rref vrefsource vref 200
 
 vsample sampledrive 0 pwl(0 0 {track} 0 {track + edge} {vdd} {open} {vdd} {open + edge} 0)
 vclock clockdrive 0 pwl(0 0 {fire} 0 {fire + edge} {vdd})
+vstrobe strobedrive 0 pwl(0 0 {fire + settle} 0 {fire + settle + 100n} {vdd})
 xdrive_sample sample sampledrive vddd 0 sg13g2_buf_1
 xdrive_ck ck clockdrive vddd 0 sg13g2_buf_1
+xdrive_clk clk strobedrive vddd 0 sg13g2_buf_1
 
 * trim bits at logic levels, changed between transients
 vtrim6 trim6 0 {vdd}
@@ -85,13 +85,15 @@ bnoise_xr inn xr v = v(noise_on)*sqrt(boltzmann*(temper + 273.15)/hold_xr)*v(dra
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp inn ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
-xlatch vdda vddd 0 outp outn cmp decision_latch
+xlatch vdda vddd 0 outp outn clk ck cmp decision_latch
+xdelay clk clkd vddd 0 clock_delay
+xreceiver decision cmp vddd 0 sg13g2_buf_1
 
 .ic v(x)={vref/2} v(xr)={vref/2} v(cmp)=0
 
 .control
 option noinit
-save outp outn cmp
+save outp outn cmp clkd xlatch.dp xlatch.dn
 setplot const
 let skip = sgauss(vector(skipped))
 let high = @vdda[dc]

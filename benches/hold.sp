@@ -18,7 +18,8 @@ vb b 0 0.1
 * two cycles of track, then hold
 * Track starts with a rising edge, which the gate booster needs.
 * The plates sit on A for cycles 3 and 4, on VIN for 5, on B for 6 to 8 and on VIN from 9 on.
-* The comparator fires in the second half of every cycle from 3 on.
+* The comparator fires in the second half of every cycle from 3 on, and CK rises and falls
+* 250 ns after CLK starts to fall and rise, as from the controller.
 vsample dsample 0 pwl(0 0 5u 0 {5u + edge} {vdd} {2*period} {vdd} {2*period + edge} 0)
 vplate_in din 0 pwl(0 {vdd} {3*period} {vdd} {3*period + edge} 0
 + {5*period} 0 {5*period + edge} {vdd} {6*period} {vdd} {6*period + edge} 0
@@ -27,10 +28,12 @@ vplate_a da 0 pwl(0 0 {3*period + edge} 0 {3*period + 2*edge} {vdd}
 + {5*period - edge} {vdd} {5*period} 0)
 vplate_b db 0 pwl(0 0 {6*period + edge} 0 {6*period + 2*edge} {vdd}
 + {9*period - edge} {vdd} {9*period} 0)
-vclock dck 0 pulse(0 {vdd} {3.5*period} {edge} {edge} {period/2 - edge} {period})
+vclock dck 0 pulse(0 {vdd} {3.5*period + 250n} {edge} {edge} {period/2 - edge} {period})
+vstrobe dclk 0 pulse(0 {vdd} {period} {edge} {edge} {period/2 - edge} {period})
 
 xdrive_sample sample dsample vddd 0 sg13g2_buf_1
 xdrive_ck ck dck vddd 0 sg13g2_buf_1
+xdrive_clk clk dclk vddd 0 sg13g2_buf_1
 xdrive_in plate_in din vddd 0 sg13g2_buf_1
 xdrive_a plate_a da vddd 0 sg13g2_buf_1
 xdrive_b plate_b db vddd 0 sg13g2_buf_1
@@ -44,7 +47,9 @@ xsample vdda 0 vref sample x xr 0 vcm sample_switch
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 x xr ck outp outn vbp
 + vdda 0 0 0 0 0 0 vdda comparator_core
-xlatch vdda vddd 0 outp outn cmp decision_latch
+xlatch vdda vddd 0 outp outn clk ck cmp decision_latch
+xdelay clk clkd vddd 0 clock_delay
+xreceiver decision cmp vddd 0 sg13g2_buf_1
 
 .control
 save v(x) v(xr) v(outp) v(outn) v(ck)

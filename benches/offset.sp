@@ -7,16 +7,12 @@ comparator offset before and after the trim search
 .param open=2.2u
 .param fire=3u
 .param settle=25u
-.csparam stop={fire + settle}
+.csparam strobe={fire + settle}
+.csparam stop={fire + settle + 0.2u}
 
-* The latch regenerates in tens of ns, so the step is held to this through the whole
-* transient. Longer steps damp the regeneration near balance. Halved, it moved no
-* threshold by more than 0.04 mV at any corner.
-.csparam maxstep=50n
-
-* current tolerance of 10 fA, because with the default 1 pA one tt sample stopped with
-* timestep too small as the latch resolved near balance
-.option abstol=1e-14
+* The core's latch regenerates in tens of ns, so the step is held to this through the whole
+* transient. Longer steps damp the regeneration near balance.
+.csparam maxstep=100n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -26,8 +22,11 @@ rref vrefsource vref 200
 * track from a rising edge, which the gate booster needs, then open and fire
 vsample sampledrive 0 pwl(0 0 {track} 0 {track + edge} {vdd} {open} {vdd} {open + edge} 0)
 vclock clockdrive 0 pwl(0 0 {fire} 0 {fire + edge} {vdd})
+* CLK rises after the evaluation, with the 100 ns edge of the controller's bridges
+vstrobe strobedrive 0 pwl(0 0 {fire + settle} 0 {fire + settle + 100n} {vdd})
 xdrive_sample sample sampledrive vddd 0 sg13g2_buf_1
 xdrive_ck ck clockdrive vddd 0 sg13g2_buf_1
+xdrive_clk clk strobedrive vddd 0 sg13g2_buf_1
 
 * trim bits at logic levels, changed between transients
 vtrim6 trim6 0 {vdd}
@@ -67,7 +66,9 @@ voffset inp x 0
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp xr ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
-xlatch vdda vddd 0 outp outn cmp decision_latch
+xlatch vdda vddd 0 outp outn clk ck cmp decision_latch
+xdelay clk clkd vddd 0 clock_delay
+xreceiver decision cmp vddd 0 sg13g2_buf_1
 
 * operating point with the switches open and x and xr held at vcm
 * With SAMPLE high the booster's pump and gate float at the operating point, which failed
@@ -77,7 +78,7 @@ xlatch vdda vddd 0 outp outn cmp decision_latch
 
 .control
 option noinit
-save outp outn cmp
+save outp outn cmp clkd xlatch.dp xlatch.dn
 setplot const
 let high = @vdda[dc]
 let unsettled_reads = 0

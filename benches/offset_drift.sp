@@ -7,15 +7,13 @@ comparator offset calibrated cold, then warmed without a recalibration, then rec
 .param open=2.2u
 .param fire=3u
 .param settle=25u
-.csparam stop={fire + settle}
+.csparam strobe={fire + settle}
+.csparam stop={fire + settle + 0.2u}
 .csparam maxstep=50n
 
 * calibration and warm temperatures, the ends of the specified range
 .csparam cold=0
 .csparam hot=70
-
-* current tolerance of 10 fA, as in the offset bench
-.option abstol=1e-14
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -24,8 +22,10 @@ rref vrefsource vref 200
 
 vsample sampledrive 0 pwl(0 0 {track} 0 {track + edge} {vdd} {open} {vdd} {open + edge} 0)
 vclock clockdrive 0 pwl(0 0 {fire} 0 {fire + edge} {vdd})
+vstrobe strobedrive 0 pwl(0 0 {fire + settle} 0 {fire + settle + 100n} {vdd})
 xdrive_sample sample sampledrive vddd 0 sg13g2_buf_1
 xdrive_ck ck clockdrive vddd 0 sg13g2_buf_1
+xdrive_clk clk strobedrive vddd 0 sg13g2_buf_1
 
 * trim bits at logic levels, changed between transients
 vtrim6 trim6 0 {vdd}
@@ -62,13 +62,15 @@ voffset inp x 0
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp xr ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
-xlatch vdda vddd 0 outp outn cmp decision_latch
+xlatch vdda vddd 0 outp outn clk ck cmp decision_latch
+xdelay clk clkd vddd 0 clock_delay
+xreceiver decision cmp vddd 0 sg13g2_buf_1
 
 .ic v(x)={vref/2} v(xr)={vref/2} v(cmp)=0
 
 .control
 option noinit
-save outp outn cmp vbp i(vdda)
+save outp outn cmp clkd xlatch.dp xlatch.dn vbp i(vdda)
 setplot const
 let high = @vdda[dc]
 let unsettled_reads = 0
@@ -101,8 +103,8 @@ while phase lt 5
   end
   alter voffset dc = $&middle
 .include comparison.control
-  let const.bias = v(vbp)[last]
-  let const.supply = -i(vdda)[last]
+  let const.bias = v(vbp)[strobe_index]
+  let const.supply = -i(vdda)[strobe_index]
   setplot const
   destroy all
 

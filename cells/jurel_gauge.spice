@@ -1,4 +1,4 @@
-.subckt jurel_gauge VDDA VDDD VSS VREF VIN CMP
+.subckt jurel_gauge VDDA VDDD VSS VREF VIN CLK CLKD CMP
 + DSAMPLE DCK DPCA DPCB DIN8 DA8 DB8 DZ8 DIN4 DA4 DB4 DZ4 DIN2 DA2 DB2 DZ2 DIN1 DA1 DB1 DZ1 DINT
 + DAT DZT DSA0 DSA1 DSA2 DSA3 DSA4 DSA5 DSA6 DSA7 DSA8 DSA9 DSA10 DSA11 DSA12 DSA13 DSA14 DSA15
 + DSB0 DSB1 DSB2 DSB3 DSB4 DSB5 DSB6 DSB7 DSB8 DSB9 DSB10 DSB11 DSB12 DSB13 DSB14 DSB15 DTRIM6
@@ -87,29 +87,34 @@ xbias VDDA VSS VBP bias_cell
 xcomparator VDDA VSS X XR CK OUTP OUTN VBP
 + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMQ comparator_core
 
-* decision latch
-xlatch VDDA VDDD VSS OUTP OUTN CMP decision_latch
+* decision latch, strobed by CLK, and the controller's clock after it
+xlatch VDDA VDDD VSS OUTP OUTN CLK CK CMP decision_latch
+xdelay CLK CLKD VDDD VSS clock_delay
 .ends jurel_gauge
 
-* OUTP and OUTN each see one inverter input, the same whatever the latch holds. A latch
-* gate on OUTP loaded it by its own state and gave the comparator a memory.
-.subckt decision_latch VDDA VDDD VSS OUTP OUTN CMP
-xbuffer_p SETB OUTP VDDD VSS sg13g2_inv_1
-xbuffer_n RESETB OUTN VDDD VSS sg13g2_inv_1
-
-* rail restore once an output has crossed its inverter
-* The winning output otherwise rises only as fast as its integration node, which the
-* trim legs charge at a few nA through about 140 fF of drawn wiring, and it was still 0.1 V
-* short of VDDA 25 us after the clock. Both are off through reset and until the decision,
-* so they load OUTP and OUTN alike. At 0.15u by 8u each is far weaker than the core's
-* reset device, so reset still pulls the output through the inverter threshold. The benches
-* run with trtol=1, because with the default 50 ns steps through the restore edge flipped a
-* decision at ff and 70 C that 10 ns steps kept. At 4u a run near balance then stopped with
-* timestep too small.
-XMRESTOREP OUTP SETB VDDA VDDA sg13_lv_pmos w=0.15u l=8u
-XMRESTOREN OUTN RESETB VDDA VDDA sg13_lv_pmos w=0.15u l=8u
-
-* nand2 on the inverted outputs, which rest high while the strongarm resets to vss
-xlatch_set CMP SETB QB VDDD VSS sg13g2_nand2_1
-xlatch_reset QB RESETB CMP VDDD VSS sg13g2_nand2_1
-.ends decision_latch
+* The controller reads CMP on the rising edge of CLKD, and its comparator clock falls only
+* after that edge, so this delay must outlast the strobed latch's resolution at ss_cold.
+* Twenty stages give 9.2 ns there, twice the 4.1 ns that the latch takes to settle from
+* core outputs only half the supply apart, the least separation that a read accepts.
+.subckt clock_delay CLK CLKD VDDD VSS
+xstage1 STAGE1 CLK VDDD VSS sg13g2_dlygate4sd3_1
+xstage2 STAGE2 STAGE1 VDDD VSS sg13g2_dlygate4sd3_1
+xstage3 STAGE3 STAGE2 VDDD VSS sg13g2_dlygate4sd3_1
+xstage4 STAGE4 STAGE3 VDDD VSS sg13g2_dlygate4sd3_1
+xstage5 STAGE5 STAGE4 VDDD VSS sg13g2_dlygate4sd3_1
+xstage6 STAGE6 STAGE5 VDDD VSS sg13g2_dlygate4sd3_1
+xstage7 STAGE7 STAGE6 VDDD VSS sg13g2_dlygate4sd3_1
+xstage8 STAGE8 STAGE7 VDDD VSS sg13g2_dlygate4sd3_1
+xstage9 STAGE9 STAGE8 VDDD VSS sg13g2_dlygate4sd3_1
+xstage10 STAGE10 STAGE9 VDDD VSS sg13g2_dlygate4sd3_1
+xstage11 STAGE11 STAGE10 VDDD VSS sg13g2_dlygate4sd3_1
+xstage12 STAGE12 STAGE11 VDDD VSS sg13g2_dlygate4sd3_1
+xstage13 STAGE13 STAGE12 VDDD VSS sg13g2_dlygate4sd3_1
+xstage14 STAGE14 STAGE13 VDDD VSS sg13g2_dlygate4sd3_1
+xstage15 STAGE15 STAGE14 VDDD VSS sg13g2_dlygate4sd3_1
+xstage16 STAGE16 STAGE15 VDDD VSS sg13g2_dlygate4sd3_1
+xstage17 STAGE17 STAGE16 VDDD VSS sg13g2_dlygate4sd3_1
+xstage18 STAGE18 STAGE17 VDDD VSS sg13g2_dlygate4sd3_1
+xstage19 STAGE19 STAGE18 VDDD VSS sg13g2_dlygate4sd3_1
+xstage20 CLKD STAGE19 VDDD VSS sg13g2_dlygate4sd3_1
+.ends clock_delay
