@@ -11,7 +11,8 @@ comparator offset before and after the trim search
 .csparam stop={fire + settle + 0.2u}
 
 * The core's latch regenerates in tens of ns, so the step is held to this through the whole
-* transient. Longer steps damp the regeneration near balance.
+* transient. Longer steps damp the regeneration near balance. Halved, it moved neither the
+* offset before trim nor the residual at tt and ss_cold, at 1 mV and 62.5 uV resolution.
 .csparam maxstep=100n
 
 vdda vdda 0 {vdd}
