@@ -21,11 +21,18 @@ XCT_1 X PT cap_cmim w=1.8u l=1.8u
 * top-plate wire load
 XCX X VSS cparasitic c=6f
 
+* input reservoir, 4 pF
+* The sampling switch opens in about a nanosecond, and without this the plates and VIN
+* followed the kick of X through the source impedance and lifted X as they recovered.
+* A 0.9 V plate step at track start moves it by 18 mV, settling with 0.4 us through 100 kOhm.
+XCIN VIN VSS cap_cmim w=52u l=52u
+
 * bottom-plate switches, unit 8
+* input switches of units 8 and 4 are 4 and 2 times wider, so no plate lags x at the sampling edge
 XMIIN8 IN8N IN8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPIIN8 IN8N IN8 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
-XMNIN8 P8 IN8 VIN VSS sg13_lv_nmos w=0.15u l=0.13u
-XMPIN8 P8 IN8N VIN VDDA sg13_lv_pmos w=0.15u l=0.13u
+XMNIN8 P8 IN8 VIN VSS sg13_lv_nmos w=0.6u l=0.13u
+XMPIN8 P8 IN8N VIN VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMIA8 A8N A8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPIA8 A8N A8 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
 XMNA8 P8 A8 A VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -42,8 +49,8 @@ XMPZ8 P8 Z8N VSS VDDA sg13_lv_pmos w=0.15u l=0.13u
 * bottom-plate switches, unit 4
 XMIIN4 IN4N IN4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPIIN4 IN4N IN4 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
-XMNIN4 P4 IN4 VIN VSS sg13_lv_nmos w=0.15u l=0.13u
-XMPIN4 P4 IN4N VIN VDDA sg13_lv_pmos w=0.15u l=0.13u
+XMNIN4 P4 IN4 VIN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPIN4 P4 IN4N VIN VDDA sg13_lv_pmos w=0.3u l=0.13u
 XMIA4 A4N A4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPIA4 A4N A4 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
 XMNA4 P4 A4 A VSS sg13_lv_nmos w=0.15u l=0.13u
