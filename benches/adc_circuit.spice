@@ -40,3 +40,12 @@ xadc vdda vddd 0 vref vin cmp
 + dat dzt dsa0 dsa1 dsa2 dsa3 dsa4 dsa5 dsa6 dsa7 dsa8 dsa9 dsa10 dsa11 dsa12 dsa13 dsa14 dsa15
 + dsb0 dsb1 dsb2 dsb3 dsb4 dsb5 dsb6 dsb7 dsb8 dsb9 dsb10 dsb11 dsb12 dsb13 dsb14 dsb15 dtrim6
 + dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtrimq jurel_gauge
+
+* nodes that float in the operating point
+* The bridges give 0 at the operating point and the controller's reset state only from the
+* first time step, so the op sees the hold switches open and every plate switch off. X, XR
+* and the plates are held where reset puts them, so the reset state takes no charge from
+* VCM or the stack; the buses float in reset too and get a starting guess only.
+.ic v(xadc.x)={vref/2} v(xadc.xr)={vref/2}
+.ic v(xadc.xdac.p8)=0 v(xadc.xdac.p4)=0 v(xadc.xdac.p2)=0 v(xadc.xdac.p1)=0 v(xadc.xdac.pt)=0
+.nodeset v(xadc.a)={vref/2} v(xadc.b)={vref/2}
