@@ -1,4 +1,4 @@
-whole adc with its controller, calibration and five dc inputs
+whole adc with its controller, calibration and five dc inputs rising then falling
 .include ../cells/jurel_gauge.spice
 
 * charge tolerance a tenth of the default
@@ -13,14 +13,16 @@ whole adc with its controller, calibration and five dc inputs
 * input
 * The controller ends its calibration at clock edge 62 and samples on edge 64 + 16 n.
 * Each new level is applied at edge 13 of the conversion before, in the lsb search,
-* where neither the plates nor the buses take charge from vin.
-.param step1={phase + 76.5*period}
-.param step2={phase + 92.5*period}
-.param step3={phase + 108.5*period}
-.param step4={phase + 124.5*period}
+* where neither the plates nor the buses take charge from vin. Conversions 5 and 6 both
+* take 0.95 V.
+.param change={phase + 76.5*period}
+.param span={16*period}
 .param edge=1u
-vinsource insource 0 pwl(0 0.05 {step1} 0.05 {step1+edge} 0.27 {step2} 0.27 {step2+edge} 0.50
-+ {step3} 0.50 {step3+edge} 0.73 {step4} 0.73 {step4+edge} 0.95)
+vinsource insource 0 pwl(0 0.05 {change} 0.05 {change+edge} 0.27 {change+span} 0.27
++ {change+span+edge} 0.50 {change+2*span} 0.50 {change+2*span+edge} 0.73 {change+3*span} 0.73
++ {change+3*span+edge} 0.95 {change+5*span} 0.95 {change+5*span+edge} 0.73 {change+6*span} 0.73
++ {change+6*span+edge} 0.50 {change+7*span} 0.50 {change+7*span+edge} 0.27 {change+8*span} 0.27
++ {change+8*span+edge} 0.05)
 rin insource vin 100k
 
 * clock and reset
@@ -29,34 +31,52 @@ vreset resetsource 0 pwl(0 0 {release} 0 {release + 100n} {vdd})
 
 .include adc_circuit.spice
 
+.csparam stop={phase + 227*period}
+
 .control
 set num_threads=1
 * keep the time-step control of the analog blocks, which xspice devices would tighten
 set xtrtol=7
-save v(vdda) v(vddd) v(resetsource) v(insource) v(refsource) v(dsample) v(dck) v(code7) v(code6)
-+ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(doneout) v(caldoneout) i(vdda)
-+ v(xadc.outp) v(xadc.outn) i(vrefsource) i(vddd)
+save v(vdda) v(vddd) v(resetsource) v(insource) v(vin) v(refsource) v(dsample) v(dck) v(code7)
++ v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(doneout) v(caldoneout)
++ i(vdda) i(vrefsource) i(vddd) v(xadc.outp) v(xadc.outn)
++ v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8)
++ v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15)
 
 * 100 ns steps at most, so the latch regenerates near balance (Design failures, latch regeneration)
-tran 1u 9.2m 0 100n
+tran 1u $&stop 0 100n
 
-let conversions = 5
+let conversions = 10
 .include adc_reads.control
 
-* analog power over the four conversion periods between the first and last results
-let power_conversions = 4
+* input on the plates at each sampling edge
+let index = 1
+let input_settle_mv = 0
+while index le conversions
+  meas tran sampled when v(dsample)=0.6 fall=$&index td=$&calibrated
+  meas tran held find v(vin) at=$&sampled
+  meas tran source find v(insource) at=$&sampled
+  let distance = 1e3*abs(held - source)
+  if distance gt input_settle_mv
+    let input_settle_mv = distance
+  end
+  let index = index + 1
+end
+print input_settle_mv
+
+* power over the nine conversion periods between the first and last results
+let power_conversions = conversions - 1
 let last = finished
 meas tran analog_current avg i(vdda) from=$&first to=$&last
 meas tran reference_current avg i(vrefsource) from=$&first to=$&last
-let power_nw = -1e9 * (analog_current * v(vdda)[0] + reference_current * v(refsource)[0])
-print power_nw power_conversions
-* VDDD over the same periods: the kit buffers, the clock buffer and the decision latch,
-* whose inverters draw a crowbar current while the winning output climbs through their
-* threshold. The controller is logic in Icarus and draws nothing here. No row judges
-* this figure.
 meas tran digital_current avg i(vddd) from=$&first to=$&last
+let power_nw = -1e9 * (analog_current * v(vdda)[0] + reference_current * v(refsource)[0])
+* VDDD feeds the kit buffers, the clock buffer and the decision latch, whose inverters draw
+* a crowbar current while the winning output climbs through their threshold. The
+* controller is logic in Icarus and draws nothing here.
 let vddd_power_nw = -1e9 * digital_current * v(vddd)[0]
-print vddd_power_nw
+let total_power_nw = power_nw + vddd_power_nw
+print power_nw vddd_power_nw total_power_nw power_conversions
 .endc
 
 .end

@@ -1,4 +1,4 @@
-"""Conversion error and calibration length of the adc bench, from the lines that its deck echoes."""
+"""Conversion error, calibration length and tap settling of the adc bench, from the lines that its deck echoes."""
 
 import argparse
 import math
@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-CONVERSIONS = 5
+CONVERSIONS = 10
 BITS = 8
 LOW, HIGH = 0.3, 0.7
 
@@ -38,9 +38,15 @@ def logic_level(volts, supply):
     raise BadRecord(f"output at {volts:.3g} V is neither 0 nor 1 on a {supply:g} V supply")
 
 
+# ngspice's note when its operating point came only from a transient from zero
+FALLBACK = "Transient op finished"
+
+
 def read(text):
-    """(conversions, calibration): conversions as (vin, vref, code), calibration as (release, done, period) or None."""
-    conversions, calibration = [], None
+    """(conversions, calibration, taps): conversions as (vin, vref, code), calibration as
+    (release, done, period) or None, taps as the worst tap's distance from the operating point
+    at reset release in LSB, or None."""
+    conversions, calibration, taps = [], None, None
     for line in text.splitlines():
         if line.startswith("adc_conversion"):
             index, _, vin, vref, supply, *bits = numbers(line, 5 + BITS)
@@ -52,7 +58,11 @@ def read(text):
             if calibration:
                 raise BadRecord("two calibration records")
             calibration = tuple(numbers(line, 3))
-    return conversions, calibration
+        elif line.startswith("adc_taps"):
+            if taps is not None:
+                raise BadRecord("two tap records")
+            taps = numbers(line, 1)[0]
+    return conversions, calibration, taps
 
 
 def error_lsb(vin, vref, code):
@@ -61,7 +71,7 @@ def error_lsb(vin, vref, code):
 
 def figures(text, expected=CONVERSIONS):
     """Every figure that the record holds; BadRecord, carrying those figures, when it is incomplete."""
-    conversions, calibration = read(text)
+    conversions, calibration, taps = read(text)
     found = {}
     if calibration:
         release, done, period = calibration
@@ -73,6 +83,13 @@ def figures(text, expected=CONVERSIONS):
     found |= {f"error_{index}_lsb": error for index, error in enumerate(errors, 1)}
     if not calibration:
         raise BadRecord("no calibration record", found)
+    # The taps are judged against the run's first point, which is their operating point
+    # only when ngspice solved one; after its fallback they start wherever the ramp left them.
+    if FALLBACK in text:
+        raise BadRecord("the operating point came from ngspice's transient fallback, so the taps have no settled value", found)
+    if taps is None:
+        raise BadRecord("no tap record", found)
+    found["tap_error_lsb"] = taps
     if len(conversions) != expected:
         raise BadRecord(f"{len(conversions)} conversions recorded, {expected} expected", found)
     found["max_error_lsb"] = max(map(abs, errors))
