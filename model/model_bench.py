@@ -21,6 +21,8 @@ import enob  # noqa: E402
 import linearity  # noqa: E402
 
 INPUTS = (0.05, 0.27, 0.50, 0.73, 0.95)
+# the adc bench converts the five inputs rising, then falling
+CONVERSION_INPUTS = INPUTS + INPUTS[::-1]
 
 # trim codes of the threshold runs: the reset code, and 16 unit legs to each side of it
 RESET_CODE, HIGH_CODE, LOW_CODE = 64, 96, 32
@@ -309,9 +311,18 @@ def model_codes(folder, parameters_file):
 def transistor_codes(folder):
     circuit = bench_text("adc.sp")
     control = bench_control("adc.sp")
-    output = simulate(folder, "adc", deck("whole adc", circuit, control))
-    found = adc_figures.figures(output)
-    return [int(found[f"code_{index}"]) for index in range(1, len(INPUTS) + 1)], found
+    simulate(folder, "adc", deck("whole adc", circuit, control))
+    # the log holds stderr as well, where ngspice may note its transient fallback
+    found = adc_figures.figures((folder / "adc.log").read_text(errors="replace"), len(CONVERSION_INPUTS))
+    return [int(found[f"code_{index}"]) for index in range(1, len(CONVERSION_INPUTS) + 1)], found
+
+
+def code_difference(model, transistors):
+    """Worst difference of each transistor conversion from the model's code of its input."""
+    if len(model) != len(INPUTS) or len(transistors) != len(CONVERSION_INPUTS):
+        raise BenchError(f"{len(model)} model codes and {len(transistors)} transistor codes")
+    by_input = dict(zip(INPUTS, model))
+    return max(abs(by_input[vin] - code) for vin, code in zip(CONVERSION_INPUTS, transistors))
 
 
 def main(argv):
@@ -346,7 +357,7 @@ def main(argv):
         if corner in options.compare_corners.split(","):
             transistors, found = transistor_codes(folder)
             print("transistor_codes " + " ".join(map(str, transistors)))
-            print(f"code_difference = {max(abs(a - b) for a, b in zip(codes, transistors))}")
+            print(f"code_difference = {code_difference(codes, transistors)}")
 
         record = run_model(folder, "tb_model_enob", parameters_file)
         frequency, times, samples = enob.parse(record)

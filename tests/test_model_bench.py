@@ -64,3 +64,20 @@ def test_deck_fills_in_the_project_root(monkeypatch):
     text = model_bench.deck("title", model_bench.bench_text("adc.sp"), "")
     assert "$ROOT" not in text
     assert f'sim_args=["{model_bench.ROOT}/build/rtl/sar_cosim.vvp"]' in text
+
+
+def test_code_difference_compares_each_conversion_with_its_input():
+    model = [12, 69, 128, 186, 243]
+    assert model_bench.code_difference(model, model + model[::-1]) == 0
+    falling = model + [243, 186, 128, 69, 14]
+    assert model_bench.code_difference(model, falling) == 2
+    rising = [12, 67] + model[2:] + model[::-1]
+    assert model_bench.code_difference(model, rising) == 2
+
+
+def test_code_difference_needs_every_conversion():
+    model = [12, 69, 128, 186, 243]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_difference(model, model)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_difference(model[:4], model + model[::-1])
