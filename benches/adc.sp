@@ -35,11 +35,10 @@ vreset resetsource 0 pwl(0 0 {release} 0 {release + 100n} {vdd})
 
 .control
 set num_threads=1
-* keep the time-step control of the analog blocks, which xspice devices would tighten
-set xtrtol=7
 save v(vdda) v(vddd) v(resetsource) v(insource) v(vin) v(refsource) v(dsample) v(dck) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(doneout) v(caldoneout)
 + i(vdda) i(vrefsource) i(vddd) v(xadc.outp) v(xadc.outn)
++ v(clockpin) v(clkd) v(cmp) v(xadc.xlatch.dp) v(xadc.xlatch.dn)
 + v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8)
 + v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15)
 
@@ -71,9 +70,8 @@ meas tran analog_current avg i(vdda) from=$&first to=$&last
 meas tran reference_current avg i(vrefsource) from=$&first to=$&last
 meas tran digital_current avg i(vddd) from=$&first to=$&last
 let power_nw = -1e9 * (analog_current * v(vdda)[0] + reference_current * v(refsource)[0])
-* VDDD feeds the kit buffers, the clock buffer and the decision latch, whose inverters draw
-* a crowbar current while the winning output climbs through their threshold. The
-* controller is logic in Icarus and draws nothing here.
+* VDDD feeds the clock buffer, the clock delay, the strobe gate and NAND2 latch of the
+* decision path and the CMP receiver. The controller is logic in Icarus and draws nothing here.
 let vddd_power_nw = -1e9 * digital_current * v(vddd)[0]
 let total_power_nw = power_nw + vddd_power_nw
 print power_nw vddd_power_nw total_power_nw power_conversions

@@ -48,7 +48,6 @@ xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 x xr ck outp outn vbp
 + vdda 0 0 0 0 0 0 vdda comparator_core
 xlatch vdda vddd 0 outp outn clk ck cmp decision_latch
-xdelay clk clkd vddd 0 clock_delay
 xreceiver decision cmp vddd 0 sg13g2_buf_1
 
 .control

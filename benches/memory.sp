@@ -63,7 +63,9 @@ xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp xr ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
 xlatch latchsupply vddd 0 outp outn clk ck cmp decision_latch
-xdelay clk clkd vddd 0 clock_delay
+* the controller's clock edge, 3.5 ns after CLK crosses half the supply, which is the
+* clock delay's shortest (ff_hot); the delay itself is in the analog top
+vread clkd 0 pulse(0 {vdd} {fire + settle + 53.5n} 1n 1n 1 2)
 xreceiver decision cmp vddd 0 sg13g2_buf_1
 
 * operating point with the switches open, as in the offset bench
@@ -105,6 +107,7 @@ let threshold_mv = 1e3*threshold
 * rising, 250 ns after CLK starts to rise, past the read on CLKD. The strobe of each sampling cycle finds CK low and
 * must leave CMP as it was.
 alter @vstrobe[pulse] = [ 0 $&high 62.5u 100n 100n 31.15u 62.5u ]
+alter @vread[pulse] = [ 0 $&high 62.5535u 1n 1n 31.2u 62.5u ]
 alter @vsample[pulse] = [ 0 $&high 250n 10n 10n 62.24u 125u ]
 alter @vclock[pulse] = [ 0 $&high 94u 10n 10n 31.24u 125u ]
 let period = 125u

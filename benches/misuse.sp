@@ -40,10 +40,10 @@ vreset resetsource 0 pwl(0 0 {release} 0 {release + 100n} {vdd} {assert} {vdd} {
 
 .control
 set num_threads=1
-set xtrtol=7
 save v(vdda) v(vddd) v(resetsource) v(insource) v(refsource) v(dsample) v(dck) v(code7) v(code6)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(doneout) v(caldoneout)
 + v(xadc.outp) v(xadc.outn) v(xadc.x) v(xadc.xr)
++ v(clockpin) v(clkd) v(cmp) v(xadc.xlatch.dp) v(xadc.xlatch.dn)
 tran 1u $&stop 0 100n
 
 * calibrations

@@ -21,8 +21,6 @@ import enob  # noqa: E402
 import linearity  # noqa: E402
 
 INPUTS = (0.05, 0.27, 0.50, 0.73, 0.95)
-# the adc bench converts the five inputs rising, then falling
-CONVERSION_INPUTS = INPUTS + INPUTS[::-1]
 
 # trim codes of the threshold runs: the reset code, and 16 unit legs to each side of it
 RESET_CODE, HIGH_CODE, LOW_CODE = 64, 96, 32
@@ -308,21 +306,31 @@ def model_codes(folder, parameters_file):
     return [codes[round(vin, 3)] for vin in INPUTS]
 
 
+# The comparison needs the five rising conversions only, so the whole-adc run stops after
+# them (147 periods), which keeps it within the adc bench's own run time.
+ADC_STOP = ".csparam stop={phase + 227*period}"
+ADC_CONVERSIONS = "let conversions = 10"
+COMPARED_STOP = ".csparam stop={phase + 147*period}"
+
+
 def transistor_codes(folder):
     circuit = bench_text("adc.sp")
     control = bench_control("adc.sp")
+    if ADC_STOP not in circuit or ADC_CONVERSIONS not in control:
+        raise BenchError("the adc bench no longer has the stop and conversion count that the model bench shortens")
+    circuit = circuit.replace(ADC_STOP, COMPARED_STOP)
+    control = control.replace(ADC_CONVERSIONS, f"let conversions = {len(INPUTS)}")
     simulate(folder, "adc", deck("whole adc", circuit, control))
     # the log holds stderr as well, where ngspice may note its transient fallback
-    found = adc_figures.figures((folder / "adc.log").read_text(errors="replace"), len(CONVERSION_INPUTS))
-    return [int(found[f"code_{index}"]) for index in range(1, len(CONVERSION_INPUTS) + 1)], found
+    found = adc_figures.figures((folder / "adc.log").read_text(errors="replace"), len(INPUTS))
+    return [int(found[f"code_{index}"]) for index in range(1, len(INPUTS) + 1)], found
 
 
 def code_difference(model, transistors):
     """Worst difference of each transistor conversion from the model's code of its input."""
-    if len(model) != len(INPUTS) or len(transistors) != len(CONVERSION_INPUTS):
+    if len(model) != len(INPUTS) or len(transistors) != len(INPUTS):
         raise BenchError(f"{len(model)} model codes and {len(transistors)} transistor codes")
-    by_input = dict(zip(INPUTS, model))
-    return max(abs(by_input[vin] - code) for vin, code in zip(CONVERSION_INPUTS, transistors))
+    return max(abs(a - b) for a, b in zip(model, transistors))
 
 
 def main(argv):

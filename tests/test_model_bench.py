@@ -66,18 +66,21 @@ def test_deck_fills_in_the_project_root(monkeypatch):
     assert f'sim_args=["{model_bench.ROOT}/build/rtl/sar_cosim.vvp"]' in text
 
 
-def test_code_difference_compares_each_conversion_with_its_input():
+def test_code_difference_is_the_worst_of_the_five_codes():
     model = [12, 69, 128, 186, 243]
-    assert model_bench.code_difference(model, model + model[::-1]) == 0
-    falling = model + [243, 186, 128, 69, 14]
-    assert model_bench.code_difference(model, falling) == 2
-    rising = [12, 67] + model[2:] + model[::-1]
-    assert model_bench.code_difference(model, rising) == 2
+    assert model_bench.code_difference(model, list(model)) == 0
+    assert model_bench.code_difference(model, [12, 67, 128, 186, 244]) == 2
+    assert model_bench.code_difference(model, [13, 69, 128, 186, 241]) == 2
 
 
 def test_code_difference_needs_every_conversion():
     model = [12, 69, 128, 186, 243]
     with pytest.raises(model_bench.BenchError):
-        model_bench.code_difference(model, model)
+        model_bench.code_difference(model, model[:4])
     with pytest.raises(model_bench.BenchError):
-        model_bench.code_difference(model[:4], model + model[::-1])
+        model_bench.code_difference(model[:4], model)
+
+
+def test_whole_adc_run_is_shortened_to_the_five_rising_conversions():
+    assert model_bench.ADC_STOP in model_bench.bench_text("adc.sp")
+    assert model_bench.ADC_CONVERSIONS in model_bench.bench_control("adc.sp")
