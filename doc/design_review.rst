@@ -45,7 +45,8 @@ row says so and the item is on the pending list.
      - Every comparison. A PMOS-input StrongARM rests with both outputs low, which sets both
        inputs of a NAND2 latch.
      - SR latch of kit cells that holds while both outputs rest low: first two NOR2 cells,
-       now a kit inverter on each output setting a NAND2 latch (L2).
+       then a kit inverter on each output setting a NAND2 latch (L2), now a strobed latch
+       whose outputs rest high in reset setting a NAND2 latch (L8).
      - adc bench: calibration and conversion both read the latch.
    * - DR5
      - serious
@@ -81,8 +82,8 @@ row says so and the item is on the pending list.
    * - DR10
      - minor
      - CI time. The adc bench simulates about 230 cycles of the whole converter.
-     - Corners run side by side and the adc bench keeps to the five inputs twice each. The
-       README records each bench's CPU time.
+     - Corners run side by side, and the adc bench converts the five inputs rising and then
+       falling (L11). The README records each bench's CPU time.
      - CI's own run time.
    * - R1
      - serious
@@ -132,16 +133,16 @@ before it was fixed, and each is now covered by a row of the project's configura
      - Every bench that reads a decision limits the step through the evaluation to a value
        that halving shows to move the decision threshold by under 0.1 mV, and counts every
        read taken while a latch output is more than 10% from its rail. With the drawn core,
-       a restore pmos in the decision latch lifts the winning output to VDDA, and trtol=1
-       keeps its fast edge from flipping a decision.
+       a restore pmos in the decision latch lifted the winning output to VDDA; the strobed
+       latch of L8 replaced it, and trtol=1 stays in every configuration.
      - Rows adc_reads, offset_reads and memory_reads, each at most 0. The halving runs are
        recorded in Design failures, latch regeneration.
    * - L2
      - serious
      - Comparisons 0.25 to 0.5 mV beyond the threshold alternated between OUTN and OUTP,
        because the NOR latch loaded OUTP and OUTN by the state that it held.
-     - OUTP and OUTN each drive one kit inverter, whose outputs set a NAND2 latch, so both
-       see the same load whatever the latch holds.
+     - OUTP and OUTN each drive one gate of the strobed latch, which is precharged in every
+       reset, so both see the same load whatever CMP holds (L8).
      - Row comparator_memory at every corner (memory bench, ten comparisons 0.25 mV beyond
        the threshold on each side).
    * - L3
@@ -163,7 +164,7 @@ before it was fixed, and each is now covered by a row of the project's configura
        (CI run of dda736f: tt sample 4, ss_cold samples 17, 21 and 27), where the restore
        device and the NAND latch regenerate together mid-rail. Three recorded attempts
        (restore length, trtol, a Schmitt trigger in place of the inverters) did not remove
-       them, so the offset rows stay on the pending list. Not mended.
+       them. The strobed latch of L8 removed the restore loop, and with it these stops.
      - Every bench of CI, at every corner; rows offset_reads and memory_reads.
    * - L5
      - serious
@@ -187,3 +188,107 @@ before it was fixed, and each is now covered by a row of the project's configura
        of the pair is reset under it. The sign-off options set gmin to 1e-15 S, because the
        default put about 7 pA of false leakage on the hold nodes.
      - Row hold_drift at every corner (hold bench, at most 1 mV).
+
+Review of the decision-path change
+----------------------------------
+
+The landing of the whole design was reviewed from its netlists, benches, pending list and
+failure notes and from runs of copies of it (L8 to L14). The plan's answer to them, the
+strobed decision path, the fourth corner, the ten-conversion adc bench and the CI budget,
+was then read again against the specification (DP1 to DP5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L8
+     - serious
+     - Every comparison. The kit inverters on OUTP and OUTN conducted rail to rail while the
+       winning output climbed at nA (22.6 pC in one comparison, VDDD 234 nW at tt), and the
+       restore devices closed a second loop through them, where 4 of 90 offset runs and 9 of
+       90 model-linearity samples stopped with timestep too small.
+     - The inverters and restore devices are gone. A strobed regenerative latch of lv devices
+       on VDDA (decision_latch) takes OUTP and OUTN on its input gates only, is strobed by
+       CLK gated with CK, and sets a NAND2 latch for CMP.
+     - Rows offset and offset_reads at four corners, 30 samples; decision_charge; total_power.
+   * - L9
+     - serious
+     - The configurations of the runs outside CI lacked trtol=1, and the crossing miss at ff,
+       1.32 V, 70 C with slow passives came from them.
+     - One [spice] options string in every configuration. That crossing is now the locked
+       corner ff_hot_wcs.
+     - Every row at ff_hot_wcs; make crossings.
+   * - L10
+     - serious
+     - The whole-ADC benches reached their operating point through the transient fallback,
+       which left the stack unsettled, and RST_N rose 0.1 ms in (make soak, 2.13 and 2.16 LSB).
+     - X, XR and the bottom plates are held at their reset levels by .ic and the buses get a
+       nodeset, so the operating point converges by gmin stepping with and without mismatch.
+       The bench refuses its record after a fallback.
+     - Row tap_settled at every corner (worst tap at RST_N release, at most 0.1 LSB); make soak.
+   * - L11
+     - minor
+     - The adc bench converted each input once, rising only.
+     - It converts 0.05, 0.27, 0.50, 0.73 and 0.95 V and then the same five falling, and
+       judges all ten.
+     - Rows adc_typ and adc at every corner.
+   * - L12
+     - serious
+     - CI took 81 minutes on 8 cores and 124 minutes beside other work, because the model
+       bench's whole-ADC run started only after the offset searches.
+     - The model rows come first, so the five whole-ADC runs start together. The analog top
+       lost its 67 control buffers, whose lines each block already buffers locally, and the
+       comparator benches model the controller's clock edge instead of simulating the delay.
+     - CI's wall time, and the CPU time of each bench in the README.
+   * - L13
+     - serious
+     - Every conversion. The opening sampling switch pulled X down by about 60 mV, the plates
+       and VIN followed through the 100 kOhm source, and their recovery after X was isolated
+       lifted X against XR by 1.6 mV at tt and 2.3 mV at ff_hot, so codes read low.
+     - A 4 pF cap_cmim reservoir on the sub-DAC's VIN, and input switches of units 8 and 4
+       widened to 0.6u and 0.3u, hold the plates while the switch opens.
+     - Rows adc and model_agreement; the datasheet states the cause.
+   * - L14
+     - minor
+     - The README did not say why the bias resistor is rhigh, and used "drawn" for schematics.
+     - Both are mended.
+     - None.
+   * - DP1
+     - serious
+     - A current-starved trigger swings its own output at nA and moves the crowbar into the
+       next gate, 20 to 40 nW.
+     - No unstarved gate sees a slow node. The strobed latch's own clocked current makes a
+       nanosecond edge.
+     - Row decision_charge at tt (memory bench, at most 0.1 pC a decision); row total_power.
+   * - DP2
+     - serious
+     - Without restore devices the winning output reaches about 0.99 V of 1.2 V, so a read
+       checked on OUTP and OUTN at 10% of the rails fails.
+     - A read is settled when DP and DN are complementary within 10% of their rails at the
+       controller's edge and CMP agrees. The benches also require OUTP and OUTN to stand half
+       the supply apart at the strobe, so a late first-stage decision cannot pass.
+     - Rows adc_reads, offset_reads and memory_reads.
+   * - DP3
+     - serious
+     - ss_cold. A strobe on the edge that resets the core races the reset, and a late decision
+       read from a latch that is never cleared returns the previous bit.
+     - The controller takes CLK through twelve kit delay gates (5.6 ns at ss_cold against the
+       latch's 4.1 ns worst resolution), so the core resets and the controller reads after the
+       strobe. The strobed latch resets whenever CLK or CK is low.
+     - Offset row at ss_cold, 30 samples; memory bench; halving of the step.
+   * - DP4
+     - serious
+     - ff, 1.32 V, 70 C, wcs passives, an input near a code edge.
+     - ff_hot_wcs is a full corner for every row but the tap row.
+     - Rows adc, cal_cycles, offset and tap_settled at ff_hot_wcs.
+   * - DP5
+     - serious
+     - ss_cold, whole-ADC benches. At time zero every bridge output is 0, so X, XR, the plates
+       and the buses float and the operating point falls back.
+     - As L10, and the bench fails rather than waits when a tap is off by more than 0.1 LSB.
+     - Row tap_settled; no transient-fallback note at any corner.

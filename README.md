@@ -2,41 +2,46 @@
 
 Jurel-Gauge is an always-on 8-bit, 1 kS/s successive-approximation ADC for power-management
 chips on IHP SG13G2. It digitizes scaled rail and battery voltages for brown-out and wake
-decisions, trims its comparator offset after every reset, and draws 76 nW from VDDA and VREF at
-tt, within the specification's 100 nW. VDDD, by an estimate mostly for its decision latch, draws
-about three times that at tt, which the specification's power row does not count (datasheet, area and
-power). Every block is drawn as transistors, the comparator core is laid out and simulated
-extracted in the whole converter, the controller is synthesizable SystemVerilog that runs in
-ngspice through d_cosim and through the kit's OpenROAD flow, and a real-number model takes its
-parameters from block runs at each corner.
+decisions, trims its comparator offset after every reset, and stays within the
+specification's 100 nW from VDDA and VREF, and within the same 100 nW with VDDD counted too
+(Results). Every block is a hand-written transistor schematic. The comparator core is also
+drawn, by a layout script, and simulated extracted in the whole converter. The controller is
+synthesizable SystemVerilog that runs in ngspice through d_cosim and through the kit's
+OpenROAD flow, and a real-number model takes its parameters from block runs at each corner.
 
 The DAC is a stack of 16 diode-connected sg13_lv pmos devices across the 1.0 V reference,
 each in its own n-well tied to its source. Equal current forces equal drops, so the 17 taps
 divide VREF into 16 segments. A tap multiplexer selects the segment for the four MSBs, and a
 binary cap_cmim sub-DAC, whose bottom plates switch between the two ends of that segment,
-interpolates the four LSBs. The comparator is a StrongARM with a thick-oxide input pair, a
-seven-bit current trim and a quarter centring leg, compared against a replica hold node XR
-that is sampled on the same edge as X. Its outputs each drive one kit inverter, a weak pmos
-restores the winning output to VDDA, and the inverters set a NAND2 latch.
+interpolates the four LSBs. A 4 pF reservoir on the sub-DAC's input holds the plates while the
+sampling switches open, so a source of up to 100 kOhm does not move the sample. The
+comparator is a StrongARM with a thick-oxide input pair, a seven-bit current trim and a
+quarter centring leg, compared against a replica hold node XR that is sampled on the same
+edge as X. A strobed regenerative latch on VDDA takes its decision on the rising edge of CLK,
+half a cycle after the core fired, and sets a NAND2 latch for CMP. The controller takes its
+clock through twelve kit delay gates, so it reads CMP and resets the core only after the strobe.
+
+The bias cell's 14.5 MOhm resistor is rhigh (1360 Ohm per square). The specification names
+rsil, but at 7 Ohm per square the same resistor would need about two million squares.
 
 ```
             VREF (1.0 V, at most 200 Ohm)
               |
         +-----------+   T1..T15   +---------+  A, B  +---------+
         | tap_stack |------------>| tap_mux |------->| sub_dac |--- X ---+
-        | 16 pmos   |             | 2 x 16:1|        | 8 4 2 1 |         |   +-----------------+
-        +-----------+             +---------+        | + term  |         +-->|                 |
-              |                        ^ VIN         +---------+             | comparator_core |--> INV, restore, NAND2 --> CMP
-             VSS                       |                  ^ VIN              |  trim 7 + 1/4   |
-                                       |                  |          +-->|   (drawn)       |
-  VIN (100 kOhm max) ------------------+------------------+          |   +-----------------+
-                                                                     |          ^ VBP
-                          +---------------+ X, XR to VCM             |   +-----------+
-                          | sample_switch |------------------- XR ---+   | bias_cell |
-                          | booster, VCM  |                              +-----------+
+        | 16 pmos   |             | 2 x 16:1|        | 8 4 2 1 |         |   +-----------------+   +----------------+
+        +-----------+             +---------+        | + term  |         +-->|                 |   | decision_latch |
+              |                        ^ VIN         | 4 pF in |             | comparator_core |-->| strobed by CLK |--> CMP
+             VSS                       |             +---------+             |  trim 7 + 1/4   |   | and CK, NAND2  |
+                                       |                  ^ VIN          +-->|  (laid out)     |   +----------------+
+  VIN (100 kOhm max) ------------------+------------------+              |   +-----------------+
+                                                                         |          ^ VBP
+                          +---------------+ X, XR to VCM                 |   +-----------+
+                          | sample_switch |----------------------- XR ---+   | bias_cell |
+                          | booster, VCM  |                                  +-----------+
                           +---------------+
-  CLK, RST_N --> sar_controller (SystemVerilog, VDDD) --> kit buffers --> switches, trim
-                       ^ CMP                            DOUT[7:0], DONE, CAL_DONE
+  CLK --> 12 kit delay gates --> CLKD --> sar_controller (SystemVerilog) --> switches, CK, trim
+                                               ^ CMP                         DOUT[7:0], DONE, CAL_DONE
 ```
 
 The datasheet (doc/) gives the ports, timing, calibration, every characteristic at every

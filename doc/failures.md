@@ -99,3 +99,23 @@ The adc bench now also averages the current from VDDD over the same four convers
 ## Soak conversions before the stack settled
 
 `make soak` (five samples at ss_cold, ten conversions back to back) read 61 in place of 63 or 64 for the first conversion, 1 mV above tap 4, in samples 3 and 5: errors of 2.13 and 2.16 LSB against a limit of 1.5 LSB. The input of that case follows tap 4, and it shows tap 4 at 0.2309 V at that moment (4.9 ms), 19 mV below where it settled by the seventh conversion; in the other three samples it was within 1 mV from the first conversion, and their worst error is 0.94 LSB. Every run's operating point came from ngspice's transient fallback after gmin and source stepping failed, so the stack starts the transient far from its settled taps, and the bench releases RST_N 0.1 ms in, where the datasheet's limits of use ask for the stack's wait first. The adc bench of CI starts the same way (signoff notes its transient fallback) and met its rows, but its margin to this effect has not been measured. An operating point alone of sample 3's deck, with VIN held at 0.49 V or 0.05 V by a plain source, fails the same way and leaves the taps at 0.415, 0.426 and 0.472 V for taps 4, 8 and 12; the same deck with the kit's corner models in place of their mismatch versions converges by gmin stepping with the taps at 0.2500, 0.5000 and 0.7500 V, as does the adc bench's deck at ss_cold. Nodesets on the fifteen taps at k/16 of VREF, and gmin at 1e-12, did not make the mismatch deck converge; which node stops it is not found. Not mended: the soak bench should wait for the stack before releasing RST_N, and the whole-ADC operating point should converge without the fallback.
+
+## Strobed latch too slow on weak inputs
+
+The first strobed latch, with 0.3u inputs and a 0.6u tail, took 20 ns at ss_cold to settle from core outputs only half the supply apart (12 ns to CMP), longer than any practical clock delay. Inputs of 1u and a tail of 2u cut it to 4.1 ns, and each core output still sees only about 1 fF of gate.
+
+## Clock delay too short, then too costly
+
+One sg13g2_dlygate4sd3_1 gave 0.53 ns from CLK to CLKD at ss_cold, less than the 0.74 ns that the latch took to set CMP from the real core there. Twenty gates gave 9.2 ns, but their 160 devices doubled the device count of the offset bench and made each offset run about four times slower (7.5 min against 96 to 134 s). The delay is now twelve gates (5.6 ns at ss_cold, 3.5 ns at ff_hot), and the comparator benches, which have no controller, give CLKD as an edge 3.5 ns after CLK, the delay's shortest, in place of simulating the gates.
+
+## Timestep too small at the strobe edge
+
+With the 10 fA current tolerance that the offset and memory benches had kept for the old latch, 2 of 6 comparisons at ss_cold stopped a few ns into the CLK edge while the CLK buffer switched. Slowing the edge from 10 ns to 100 ns did not help, and the default 1 pA tolerance let every comparison finish, so the comparator benches no longer tighten it. Halving the step (100 ns against 50 ns in the offset bench) moved neither the offset before trim nor the residual at tt and ss_cold.
+
+## Whole-ADC operating point floated
+
+d_cosim's outputs stand at 0 in the operating point, and the controller's reset state arrives only from the first time step, so the operating point saw the hold switches open and every plate switch off. X, XR, the plates and the buses were left to leakage, and with mismatch (soak at ss_cold, samples 3 and 5) gmin and source stepping failed and the transient fallback left taps 4, 8 and 12 far from their levels. The first time step then moved the floating plates to VSS with X open, kicking X to -0.47 V, and closing the switches pulled VCM down 63 mV. X and XR are now held at VREF/2 and the plates at VSS by .ic, the levels that reset gives them, and the buses get a nodeset. Every corner and sample tried then converged by gmin stepping, with the taps within 0.4 mV of their levels.
+
+## Sampling edge pulled the plates through the source
+
+The NMOS gate of the sampling switch falls from its boosted level in about a nanosecond, and its charge drove X down about 60 mV while the plates hung on VIN through 100 kOhm with only about 20 fF there. The plates and VIN followed and then recovered after X was isolated, lifting X against XR by 1.6 mV at tt and 2.3 mV at ff_hot, so every code read low by up to 1.8 LSB at ff_hot. A 4 pF cap_cmim reservoir on the sub-DAC's VIN, with the input switches of units 8 and 4 widened four and two times, brings the difference between a conversion and a calibration sampling under 0.25 mV at tt, ff_hot and ff_hot_wcs. A slower booster edge alone made it worse (3 mV at a 13 ns edge). At ss_cold the first conversion sampling after a calibration still reads 0.59 mV with either source, which builds up over 4 us as X and XR sink unequally; its cause is not found.
