@@ -79,6 +79,8 @@ let high = @vdda[dc]
 let decided = 0
 let unsettled_reads = 0
 let disagreements = 0
+let charge_1 = 0
+let charge_0 = 0
 
 * threshold by bisection, one transient a comparison, read at its end
 let lower = -64m
