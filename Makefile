@@ -27,7 +27,7 @@ $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir pytest
 
-# whole adc at tt: calibration, then the five inputs twice each
+# whole adc at tt: calibration, then the five inputs rising and falling
 sim: rtl
 	signoff sim signoff/jurel_gauge.toml adc --corner tt
 

@@ -237,7 +237,7 @@ not measured at every sample and stays listed in signoff/pending.
 Two commands do all of the set-up and checking:
 
 ```
-make sim     # whole ADC at the typical corner: prints the five codes, their errors, cal_cycles and power_nw
+make sim     # whole ADC at the typical corner: prints the ten codes, their errors, cal_cycles and the power figures
 make test    # builds the controller and the core's layout, runs the unit and logic testbenches, then signoff run on every configuration
 ```
 
