@@ -1,6 +1,5 @@
 PYTHON ?= python3
 VENV := build/venv
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_controller.sv
 
 .PHONY: all rtl layout sim test unit logic clean soak misuse model-linearity
@@ -39,8 +38,13 @@ logic: build/rtl/tb_sar_controller.vvp
 unit: rtl $(VENV)/bin/pytest
 	$(VENV)/bin/pytest -q tests
 
+# The main configuration starts first, because its whole-ADC runs set CI's wall time. The
+# comparator core's short configuration runs beside it on one core.
 test: unit logic layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/ci; status=0; \
+	signoff run signoff/comparator_core.toml -j 1 > build/ci/comparator_core.log 2>&1 & core=$$!; \
+	signoff run signoff/jurel_gauge.toml || status=1; \
+	wait $$core || status=1; cat build/ci/comparator_core.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # runs too long for ci, results under build/outside_ci
