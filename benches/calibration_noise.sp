@@ -86,8 +86,8 @@ xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp inn ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
 xlatch vdda vddd 0 outp outn clk ck cmp decision_latch
-* the controller's clock edge, 3.5 ns after CLK crosses half the supply, which is the
-* clock delay's shortest (ff_hot); the delay itself is in the analog top
+* the controller's clock edge, 3.5 ns after CLK crosses half the supply, earlier than the
+* clock delay of the analog top gives it at any corner (4.8 ns at ff_hot)
 vread clkd 0 pwl(0 0 {fire + settle + 53.5n} 0 {fire + settle + 54.5n} {vdd})
 xreceiver decision cmp vddd 0 sg13g2_buf_1
 

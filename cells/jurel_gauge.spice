@@ -31,22 +31,16 @@ xdelay CLK CLKD VDDD VSS clock_delay
 .ends jurel_gauge
 
 * The controller reads CMP on the rising edge of CLKD, and its comparator clock falls only
-* after that edge, so this delay must outlast the strobed latch's resolution at ss_cold.
-* Twelve stages give 5.6 ns there (4.2 ns at tt, 3.5 ns at ff_hot), against the 4.1 ns that
-* the latch takes to settle from core outputs only half the supply apart, the least
-* separation that a read accepts. Each stage is a kit delay gate, because every device
-* here is simulated at every step of the whole-converter runs.
+* after that edge, so this delay must outlast the strobed latch's resolution at ss_cold, 4.1 ns
+* from core outputs only half the supply apart, the least separation that a read accepts.
+* It gives 11.9 ns at ss_cold, 7.9 ns at tt and 4.8 ns at ff_hot. An rc into one kit buffer
+* stands in place of a chain of kit delay gates, because twelve gates in sequence, each with
+* a sub-ns edge, tripled the CPU time of the whole-converter runs. The buffer sees a 7 ns edge
+* twice a cycle, a few fC of crowbar charge.
 .subckt clock_delay CLK CLKD VDDD VSS
-xstage1 STAGE1 CLK VDDD VSS sg13g2_dlygate4sd3_1
-xstage2 STAGE2 STAGE1 VDDD VSS sg13g2_dlygate4sd3_1
-xstage3 STAGE3 STAGE2 VDDD VSS sg13g2_dlygate4sd3_1
-xstage4 STAGE4 STAGE3 VDDD VSS sg13g2_dlygate4sd3_1
-xstage5 STAGE5 STAGE4 VDDD VSS sg13g2_dlygate4sd3_1
-xstage6 STAGE6 STAGE5 VDDD VSS sg13g2_dlygate4sd3_1
-xstage7 STAGE7 STAGE6 VDDD VSS sg13g2_dlygate4sd3_1
-xstage8 STAGE8 STAGE7 VDDD VSS sg13g2_dlygate4sd3_1
-xstage9 STAGE9 STAGE8 VDDD VSS sg13g2_dlygate4sd3_1
-xstage10 STAGE10 STAGE9 VDDD VSS sg13g2_dlygate4sd3_1
-xstage11 STAGE11 STAGE10 VDDD VSS sg13g2_dlygate4sd3_1
-xstage12 CLKD STAGE11 VDDD VSS sg13g2_dlygate4sd3_1
+* 200 squares, about 270 kOhm at tt
+XRDELAY CLK MID VSS rhigh w=0.5u l=100u
+* 24 fF
+XCDELAY MID VSS cap_cmim w=4u l=4u
+xrestore CLKD MID VDDD VSS sg13g2_buf_1
 .ends clock_delay
