@@ -50,6 +50,10 @@ xcomparator vdda 0 x xr ck outp outn vbp
 xlatch vdda vddd 0 outp outn clk ck cmp decision_latch
 xreceiver decision cmp vddd 0 sg13g2_buf_1
 
+* operating point with the switches open and x and xr held at vcm, as in the offset bench
+* At ff and 70 C it otherwise failed, and so did the transient operating point.
+.ic v(x)={vref/2} v(xr)={vref/2} v(cmp)=0
+
 .control
 save v(x) v(xr) v(outp) v(outn) v(ck)
 tran 0.1u 968.75u 0 50n
