@@ -51,186 +51,145 @@ parameters, and the limits of use.
 ## Results
 
 The table gives every row of the specification and of the project's own configuration at
-every corner, from `bash .ci/run` on a clean clone of commit dda736f on 2026-12-23, with an
-empty HOME. That run ended SIGNOFF PASS for the comparator_core configuration and SIGNOFF OPEN
-for jurel_gauge (rc 0) in 4863 s on 8 cores, with runs outside CI beside it at a lower
-priority (below). Its only open rows are offset and offset_reads: the same 4 of the 90
-offset runs as before stop with timestep too small. The submitted commit differs from dda736f
-only in its documents, the model plots and the pending reasons.
+every corner, from `bash .ci/run` on a clean clone of commit 3776d14 on 2026-12-23/24, with an
+empty HOME and ../shared beside it. That run took 3727 s on 8 cores and ended SIGNOFF PASS
+for the comparator_core configuration and SIGNOFF FAIL for jurel_gauge, on three rows that
+were not yet on the pending list: offset, offset_reads and adc_reads. The submitted commit
+differs from 3776d14 in its documents and in signoff/pending, which now lists those three
+rows with their figures, so its CI ends SIGNOFF OPEN. The submitted commit's own CI has not
+been run here.
 
-Extracted figures come from the whole circuit with the comparator core extracted from its
-layout and every other block as a schematic with estimated wire loads. The controller's RTL
-runs in Icarus through d_cosim.
+Transistor figures come from the whole circuit with the comparator core extracted from its
+layout and every other block as a schematic with estimated wire loads (signoff prints "met on
+the schematic" for them, because not every block is extracted). The controller's RTL runs in
+Icarus through d_cosim. ff_hot_wcs is ff, 1.32 V and 70 C with slow passives.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_wcs | Status |
 |---|---|---|---|---|---|---|
-| adc_typ, whole ADC at tt | at most 1.5 LSB | 0.70 LSB | | | extracted | met |
-| adc, whole ADC at every corner | at most 1.5 LSB | 0.70 LSB | 0.70 LSB | 1.38 LSB | extracted | met |
-| cal_cycles | at most 64 cycles | 60.9 | 60.9 | 60.9 | extracted | met |
-| power at 1 kS/s, VDDA and VREF, over four conversions | at most 100 nW | 75.9 nW | | | extracted | met |
-| offset, residual after calibration, 30 samples | at most 1.9 mV | 0.03 to 0.47 mV (29 runs) | 0.03 to 0.41 mV (27 runs) | 0.03 to 0.53 mV | extracted | pending, 4 runs stop |
-| offset before trim, same samples | | -12.5 to 10.5 mV | -11.5 to 8.5 mV | -9.5 to 9.5 mV | extracted | |
-| noise, estimate from .noise | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | extracted | met |
-| core_noise, comparator_core configuration | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | extracted | met |
-| tap_dnl, 30 samples | at most 0.9 LSB | 0.078 LSB | 0.067 LSB | 0.085 LSB | schematic | met |
-| bias_startup | at most 100 us | 52.3 us | 69.4 us | 30.2 us | schematic | met |
-| model_agreement, model against transistors | at most 1 LSB | 1 LSB | | | model, extracted | met |
-| enob, model, stretch | at least 7.3 bit | 7.72 bit | 7.59 bit | 7.77 bit | model | met |
-| VDDD power at 1 kS/s, kit buffers and decision latch (no row) | | 234 nW | 20.7 nW | 1.20 uW | extracted | printed only |
-| logic_bench, controller bench around the model | 0 failures | 0 | | | RTL and model | met |
-| logic_reset, Icarus | 0 unknown outputs | 0 | | | RTL | met |
-| flow_setup, slow and fast, 5% derate | at least 0 ns | 8.009 ns | | | routed | met |
-| flow_hold, slow and fast, 5% derate | at least 0 ns | 0.127 ns | | | routed | met |
-| flow_routing | 0 violations | 0 | | | routed | met |
-| stack_wait | at most 20 ms | 0.42 ms | 10.4 ms | 0.013 ms | schematic | met |
-| hold_drift | at most 1 mV | 0.077 mV | 0.071 mV | 0.163 mV | extracted | met |
-| adc_reads, unsettled decisions of the whole-ADC run | 0 | 0 | 0 | 0 | extracted | met |
-| offset_reads | 0 | 0 in 29 runs, sample 4 stopped | 0 in 27 runs, samples 17, 21 and 27 stopped | 0 | extracted | pending with offset |
-| comparator_memory | 0 disagreements | 0 | 0 | 0 | extracted | met |
-| memory_reads | 0 | 0 | 0 | 0 | extracted | met |
+| adc_typ, whole ADC at tt, ten conversions | at most 1.5 LSB | 0.50 LSB | | | | met |
+| adc, whole ADC at every corner, ten conversions | at most 1.5 LSB | 0.50 LSB | 0.50 LSB | 0.62 LSB | 0.70 LSB | met |
+| cal_cycles | at most 64 cycles | 60.9 | 60.9 | 60.9 | 60.9 | met |
+| power, VDDA and VREF over nine conversion periods | at most 100 nW | 81.1 nW | 21.1 nW | 1312 nW | 1290 nW | met at tt, the row's corner |
+| total_power, VDDA, VREF and VDDD, same periods | at most 100 nW | 87.8 nW | 22.7 nW | 1361 nW | 1343 nW | met at tt, the row's corner |
+| model_agreement, five codes at tt | at most 1 LSB | 1 LSB | | | | met, one code apart (pending, model_codes) |
+| enob, model, stretch | at least 7.3 bit | 7.71 bit | 7.59 bit | 7.77 bit | 7.75 bit | met |
+| offset, residual after calibration, 30 samples | at most 1.9 mV | 0.03 to 0.47 mV | 0.03 to 6.91 mV, 12 runs with a stopped comparison | 0.03 to 0.59 mV | 0.03 to 0.59 mV, 1 run with a stopped comparison | missed at ss_cold, pending |
+| offset before trim, same samples | | -9.5 to 6.5 mV | -17.5 to 5.5 mV | -9.5 to 7.5 mV | -11.5 to 8.5 mV | |
+| noise, estimate from .noise | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | 0.50 mV | met |
+| tap_dnl, 30 samples | at most 0.9 LSB | | | worst 0.085 LSB over the three corners | | met |
+| bias_startup | at most 100 us | 52.3 us | 69.4 us | 30.2 us | 46.1 us | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | met |
+| flow_setup, flow_hold, flow_routing | at least 0 ns, 0 | 8.009 ns, 0.127 ns, 0 | | | | met |
+| stack_wait | at most 20 ms | 0.42 ms | 10.4 ms | 0.013 ms | 0.017 ms | met |
+| hold_drift | at most 1 mV | 0.134 mV | 0.180 mV | 0.429 mV | 0.165 mV | met |
+| adc_reads, unsettled of 109 reads | 0 | 0 | 0 | 30 | 0 | missed at ff_hot, pending |
+| tap_settled, worst tap at RST_N release | at most 0.1 LSB | 0.0004 LSB | 0.0003 LSB | 0.00002 LSB | 0.00002 LSB | met |
+| offset_reads, unsettled reads of the offset search | 0 | 0 | 148 | 0 | 58 | missed, pending |
+| comparator_memory | 0 | 0 | 0 | 0 | 0 | met |
+| memory_reads | 0 | 0 | 0 | 0 | 0 | met |
+| decision_charge, from VDDA a decision | at most 0.1 pC | 0.0196 pC | | | | met |
 
-The five conversions read 12, 68, 127, 186 and 242 at tt and ss_cold and 11, 68, 127, 185 and
-242 at ff_hot, against ideal codes of 12.8, 69.1, 128.0, 186.9 and 243.2. The four planted
+The ten conversions read 12, 69, 128, 186, 243 and then 243, 186, 128, 69, 12 at tt, the ideal
+codes of 0.05, 0.27, 0.50, 0.73 and 0.95 V. ss_cold reads 127 for 0.50 V, ff_hot 68 for 0.27 V,
+and ff_hot_wcs 68, 127 and 242. Every falling conversion gave the same code as its rising
+twin. The model read 12, 69, 128, 187 and 243 at tt, so it differs from the transistors by one
+code at 0.73 V. No whole-ADC run fell back to a transient operating point. The four planted
 faults were all caught (tap_dnl for the stack's well and the always-on tap switch, LVS for the
-layout slip, logic_bench for the controller slip). The offset of every sample before and after
-trim is tabled in the datasheet.
+layout slip, logic_bench for the controller slip).
 
-The offset rows stay pending because 4 of the 90 offset runs stop with timestep too small
-(tt sample 4, ss_cold samples 17, 21 and 27), where the decision latch's restore device and
-its NAND latch regenerate together mid-rail near balance. Every run that finished gave a
-residual under 0.53 mV. Three attempts are recorded in Design failures (restore device length,
-trtol, and a Schmitt trigger in place of the latch's inverters); none removed the stops, and
-the rows need the specification owner's decision (an out_of_reach entry) or a new circuit.
+The offset rows miss at ss_cold. Six of its 30 samples gave residuals of 4.03 to 6.91 mV, five
+of them with every read of the search unsettled, and 12 runs had a comparison stop with
+timestep too small about 30 ns into the strobe edge, which signoff counts as a run without a
+value. At ff_hot_wcs 7 samples read some comparisons unsettled (58 reads in all) while their
+residuals stayed under 0.6 mV, and one run had a stopped comparison. tt and ff_hot are clean.
+In the whole-ADC run at ff_hot, 30 of the 109 reads found the strobed latch still precharged
+when CLKD rose 4.0 ns after CLK, so the controller took CMP's previous state there. The
+conversions were still correct, and the same run at ff_hot_wcs, whose clock delay is 9.3 ns
+with slow passives, read none unsettled. These three rows are on signoff/pending and their
+causes are not yet found (Design failures, offset reads on the strobed latch).
 
-Time of each bench in the CI run of dda736f, as the wall time of one run with CI's other runs
-and the runs outside CI beside it:
+CPU time of each bench in the CI run of 3776d14, as the wall time of one run. No core carried
+two runs except at the start, where the comparator core's configuration ran beside them on one
+core, so the wall time stands close to the CPU time:
 
-| Bench | Runs in CI | Time of one run |
-|---|---|---|
-| adc | 3 | 41 to 44 min |
-| model | 3 | under 4 min at ss_cold and ff_hot; 45 min at tt, with its whole-ADC run |
-| offset | 90 | 96 to 134 s (175 min of CPU in all) |
-| memory | 3 | 4 to 5 min |
-| hold | 3 | about 2 min |
-| flow | 1 | 2.5 min |
-| startup | 3 | under 1 min |
-| noise | 3, and 3 in comparator_core | under 15 s |
-| taps | 90, and 180 more for the two planted stack and multiplexer faults | about 1 s |
-| stack_powerup | 3 | 1 s |
-| logic | 1, and 1 more for the planted controller fault | 6 s |
+| Bench | Runs in CI | Time of one run | In all |
+|---|---|---|---|
+| adc | 4 | 46 to 50 min (14.2 simulated ms, 3.2 to 3.5 min a simulated ms) | 193 min |
+| model | 4 | 3 to 4 min at ss_cold, ff_hot and ff_hot_wcs; 37 min at tt, with its whole-ADC run of 9.2 ms | 46 min |
+| offset | 120 | 81 to 125 s | 190 min |
+| memory | 4 | 5 min | 21 min |
+| hold | 4 | about 2.3 min | 9 min |
+| startup | 4 | under 1 min | 3 min |
+| noise | 4 | under 15 s | 1 min |
+| taps | 90, and 180 more for the two planted stack and multiplexer faults | about 1 s | 1 min |
+| stack_powerup | 4 | 1 s | |
+| logic, flow | 1 each | under 3 min | |
 
-CI's wall time is set by the order of the specification's rows. The 90 offset runs fill the
-five cores that the adc runs leave for their first 35 minutes, and the model bench, whose tt run
-holds a whole-ADC simulation, starts only then and ends 45 minutes later, at 80 minutes. That
-is well within the 120-minute limit and far over the 30 minutes that CI aims at; the aim is
-not met. Nearly all of it is four whole-ADC transients (9.2 ms each, about 620 MOS devices, at
-most 100 ns steps) and the 90 offset searches of 23 comparisons each.
+The whole-ADC runs start first, because the model's rows now come before the comparator's, and
+they set the 62-minute wall time. The CPU time of a simulated millisecond came down from
+about 6 minutes, as measured on the old analog top with its second row of 67 control buffers,
+to 3.2 to 3.5 minutes. A clock delay of twelve kit delay gates had tripled it (440 s against
+146 s for 0.6 simulated ms at tt, scratch runs of this session), so the delay is an rc into one
+kit buffer. Halving the step was checked for the offset bench (100 ns against 50 ns at tt and
+ss_cold, no mismatch: the same offset, trim code and residual) and the memory bench (50 ns
+against 25 ns at tt: the same threshold, no disagreement, decision charge 0.0196 against
+0.0195 pC). The same check of the whole-ADC run was started on a short run and stopped
+unfinished, so it is not made on the present design.
 
 ## Runs outside CI
 
 Each run below is a make target outside CI, run with `signoff sim` on the configurations in
-signoff/outside_ci, in this session or the one before as each paragraph says. The design of
-each run is stated where it differs from the present one, whose decision latch has restore
-devices of 0.15u by 8u; the design has not changed between the two sessions.
+signoff/outside_ci, which now use the same simulator options as CI (trtol=1 included). Each
+paragraph says which design it ran on. Runs made before the strobed decision path describe
+the old decision latch (kit inverters with restore devices) and are kept as records of that
+design, not of the present one.
 
-**Crossings** (`make crossings`, no mismatch). The shortest bench of each block at the four
-crossings that the specification's ranges allow. The two left-hand columns were run again in
-this session on the present design (`signoff sim` of the crossings' benches, one corner a
-call, as the make target does); the two right-hand columns come from the session before, on
-the same design:
+**Crossings** (`make crossings`, no mismatch, run in this session on the strobed decision
+path and the input reservoir). The comparator benches have no clock delay of their own, so
+the run holds for the present design, but for the two hold runs and the one memory figure
+noted below. The shortest bench of each block at the four crossings that the specification's
+ranges allow:
 
 | Figure | Limit | ss, 1.08 V, 0 C, wcs | ff, 1.08 V, 70 C, bcs | ss, 1.08 V, 0 C, bcs | ff, 1.32 V, 70 C, wcs |
 |---|---|---|---|---|---|
 | Tap DNL | at most 0.9 LSB | 0.0019 LSB | 0.0002 LSB | 0.0019 LSB | 0.0003 LSB |
-| Stack settling | at most 20 ms | 10.4 ms | 0.012 ms | 8.45 ms | 0.016 ms |
+| Stack settling | at most 20 ms | 10.4 ms | 0.013 ms | 8.45 ms | 0.017 ms |
 | Bias start-up | at most 100 us | 69.4 us | 32.0 us | 42.7 us | 46.1 us |
-| Hold drift | at most 1 mV | 0.078 mV | 0.156 mV | 0.134 mV | 0.133 mV |
+| Hold drift | at most 1 mV | 0.177 mV | operating point failed | 0.068 mV | operating point failed |
 | Memory disagreements | 0 | 0 | 0 | 0 | 0 |
-| Offset residual | at most 1.9 mV | 0.34 mV | 0.094 mV | 0.41 mV | 3.78 mV, missed |
-| Noise | at most 1.0 mV | 0.66 mV | 0.46 mV | 0.72 mV | 0.50 mV |
+| Decision charge from VDDA | | lost to a bench fault | 0.109 pC | 0.011 pC | 0.123 pC |
+| Offset residual, trim code 64 at every crossing | at most 1.9 mV | 0.34 mV | 0.094 mV | 0.41 mV | 0.031 mV |
+| Unsettled reads, offset and memory | 0 | 0 | 0 | 0 | 0 |
+| Noise, an estimate | at most 1.0 mV | 0.66 mV | 0.46 mV | 0.72 mV | 0.50 mV |
 
-At ff, 1.32 V, 70 C with slow passives the trim search ends on code 72 with 3.78 mV left, from
-an offset of only -0.5 mV before trim. Printing its comparisons one by one shows why: there,
-eight trim codes move the threshold by only about 0.45 mV, so the trial of bit 3 still read
-the threshold above zero and kept the bit, while the quarter leg moves it by 3.9 mV instead of
-about 0.1 mV (Design failures, trim search wrong at fast devices with slow passives). The
-cause is not found, and the crossing stays listed in signoff/pending.
+The crossing of fast devices at 1.32 V and 70 C with slow passives, which missed the offset
+row with 3.78 mV in the last run on the old latch and without trtol=1, now leaves 0.031 mV.
+The hold bench's operating point failed at both fast, hot crossings, and so did ngspice's
+transient fallback. The hold bench now holds X, XR and CMP by .ic in its operating point,
+as the offset bench does, and with that it gave 0.165 mV at ff_hot_wcs, the same devices and
+passives as the last crossing (`signoff sim` of the hold bench, this session). The memory run
+at ss_cold lost its charge figure to a fault of the bench's own script, mended since. These
+three runs have not been repeated, so the crossings stay listed in signoff/pending.
 
-**Offset drift** (`make offset-drift`, review case R1, tt, 30 samples, run in the session before). The trim is found at
-0 C, kept while the die is set to 70 C, and found again. All 30 samples ran to the end with no
-unsettled read. The residual is 0.03 to 0.41 mV after the calibration at 0 C and 0.03 to
-0.66 mV after the calibration at 70 C, but with the cold trim kept at 70 C it exceeds 1.9 mV in
-9 of 30 samples (up to 6.53 mV in sample 7). A trim must therefore not be kept across that
-range, which is why the controller recalibrates in place of every 1024th conversion (about
-once a second at 1 kS/s).
+**Soak** (`make soak`, ss_cold, 5 mismatch samples). The run of this session started on the
+strobed decision path with a clock delay of twelve kit delay gates, and was stopped when that
+delay was replaced by the present one, because the gates tripled the CPU time of the whole
+converter. Before it was stopped, sample 5 stopped with timestep too small at 0.75 ms, at a
+falling clock edge in the calibration. The soak has therefore not run on the present design,
+and it stays listed in signoff/pending. Its last complete run, on the old latch and from an
+operating point that fell back to a transient one, missed with 2.13 and 2.16 LSB in samples 3
+and 5, from conversions made while tap 4 still stood 19 mV low.
 
-**Calibration noise** (`make calibration-noise`, review case R3, tt, no mismatch, run in the session before). The
-controller's own votes run with a seeded comparator noise of 0.469 mV (the noise bench's
-estimate at tt) and kT/C of 0.217 mV drawn on each of X and XR at every comparison. Of 30
-seeds, 27 ran to the end: 16 found code 64 (residual 0.34 mV, as without noise), 10 found 65
-(0.41 mV) and one (seed 22) found 62 (1.03 mV), all inside the 1.9 mV limit. Seeds 4, 5 and 6
-were cut by the 30-minute limit of a run while the machine carried about 25 jobs, and were not
-run again.
-
-**Misuse** (`make misuse`, tt and ff_hot, no mismatch, run in the session before). One whole-ADC run at each corner
-converts -0.1 V, 1.1 V and 0.5 V, then 0.5 V again with the clock held high for 32 periods
-(2 ms) from the first MSB trial, then 0.73 V cut by RST_N low for one period in its LSB
-search, then 0.27 V after the new calibration. Both corners gave the same codes and no run
-stopped:
-
-| Case | Code | Behaviour |
-|---|---|---|
-| -0.1 V | 0 | reads the bottom code |
-| 1.1 V | 255 | reads the top code |
-| 0.5 V next | 127 | correct (-0.5 LSB), no trace of the out-of-range inputs |
-| 0.5 V with the clock stopped 2 ms | 127 | X - XR moved by -0.22 mV at tt and +0.04 mV at ff_hot over the stop, and the code is unchanged |
-| 0.73 V, RST_N low in the LSB search | none | no DONE; CAL_DONE fell and rose again 60.7 cycles after RST_N rose |
-| 0.27 V after the new calibration | 68 | correct (-0.62 LSB) |
-
-The controller's bench around the model covers RST_N low early and late in each of the 16
-cycles of a conversion and each of the 61 cycles of the calibration, and inputs of -0.2, -0.01,
-1.01 and 1.3 V, each followed by a correct conversion.
-
-**Soak** (`make soak`, run in this session, ss_cold, 5 mismatch samples, about 60 minutes of
-CPU a run). Ten conversions back to back after the calibration, cycling through 1 mV above
-tap 4, 1 mV below tap 12 and 0.49 V, every code judged against VIN at its sampling instant. No
-run stopped and none of the 109 decisions of a run was read unsettled. The row misses: the
-worst error is 2.16 LSB against a limit of 1.5 LSB.
-
-| Sample | Codes, conversions 1 to 10 | Worst error |
-|---|---|---|
-| 1 | 64, 191, 124, 64, 191, 124, 64, 191, 124, 64 | 0.94 LSB |
-| 2 | 63, 191, 124, 63, 191, 124, 63, 191, 124, 63 | 0.94 LSB |
-| 3 | 61, 190, 125, 63, 191, 124, 63, 191, 124, 63 | 2.13 LSB, first conversion |
-| 4 | 63, 191, 124, 63, 191, 124, 63, 191, 124, 63 | 0.94 LSB |
-| 5 | 61, 190, 125, 63, 191, 124, 64, 191, 124, 64 | 2.16 LSB, first conversion |
-
-The input of the tap-4 case follows tap 4 itself, so VIN at each sampling instant shows where
-tap 4 stood. In samples 3 and 5 it stood 19 mV low at the first conversion (4.9 ms), 1.5 mV
-low at the fourth and settled by the seventh; in the other samples it stood within 1 mV from
-the first. The bench's operating point came from ngspice's transient fallback (gmin and source
-stepping both failed), which leaves the stack far from its settled taps at time zero, and the
-bench releases RST_N 0.1 ms after that, where the datasheet asks for the stack's wait (up to
-10.4 ms at ss_cold without mismatch). The misses therefore come from conversions made while
-tap 4 was still moving, which the limits of use forbid; whether a settled converter meets the
-row at those inputs in samples 3 and 5 this run does not show. A bench that waits for the stack before releasing RST_N, or an operating point that
-converges without the fallback, is needed to judge the soak row. It stays listed in
+**Offset drift, calibration noise, misuse and model linearity** ran on the old decision latch
+in the sessions before and have not been repeated on the strobed decision path. Their last
+figures: with a 0 C trim kept at 70 C the residual exceeded 1.9 mV in 9 of 30 samples (up to
+6.53 mV), which is why the controller recalibrates in place of every 1024th conversion, and
+recalibrating at 70 C left 0.03 to 0.66 mV; with seeded comparator and kT/C noise, 27 of 30
+calibrations finished with residuals of 0.34 to 1.03 mV and 3 were cut by the run limit;
+out-of-range inputs, a clock stopped for 2 ms and a reset in mid-conversion all recovered at
+tt and ff_hot; and the model's DNL was at most 0.182 LSB over all 256 codes in the 81 of 90
+samples that gave parameters. The calibration noise and model linearity runs stay listed in
 signoff/pending.
-
-**Model linearity** (`make model-linearity`, run in this session, 30 samples a corner). The
-model's DNL and INL over all 256 codes, and its calibration, with each mismatch sample's
-parameters from that sample's block runs:
-
-| Corner | Samples with parameters | DNL, worst | INL, worst | Offset before trim | Residual after the model's calibration |
-|---|---|---|---|---|---|
-| tt | 28 of 30 | 0.120 LSB | 0.146 LSB | -12.05 to +10.01 mV | 0.001 to 0.361 mV |
-| ss_cold | 24 of 30 | 0.098 LSB | 0.128 LSB | -11.18 to +8.62 mV | at most 0.321 mV |
-| ff_hot | 29 of 30 | 0.182 LSB | 0.160 LSB | -9.24 to +9.43 mV | at most 0.371 mV |
-
-No sample that ran has a missing code, and all are far inside the 1 LSB of the row. Each of the
-9 samples without parameters lost one of its threshold runs to timestep too small (tt 17 and
-29; ss_cold 2, 12, 17, 20, 23 and 27; ff_hot 27), the stop of the offset rows, so the row is
-not measured at every sample and stays listed in signoff/pending.
 
 ## Use
 

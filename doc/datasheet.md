@@ -3,8 +3,8 @@
 Jurel-Gauge is an 8-bit, 1 kS/s successive-approximation ADC for always-on supervision in
 power-management chips on IHP SG13G2. It converts scaled rail and battery voltages from 0 to
 VREF (1.0 V) for brown-out and wake decisions, calibrates its comparator offset after every
-reset, and draws 76 nW at tt from its analog supply and reference together; VDDD, which
-feeds its decision latch and control-line buffers, draws 234 nW more (area and power).
+reset, and draws 81 nW at tt from its analog supply and reference together, and
+88 nW with its logic supply VDDD counted as well (area and power).
 
 ## Design
 
@@ -14,16 +14,22 @@ cap_cmim on every tap. Equal current forces equal drops, so the 17 taps T0 (VSS)
 (VREF) divide VREF into 16 segments of 16 LSB. Two 16-to-1 multiplexers put the two ends of a
 segment on buses A and B. A capacitive sub-DAC of 16 unit cap_cmim capacitors (5.15 fF,
 binary groups of 8, 4, 2 and 1 with one terminating unit) holds the sampled input on its top
-plate X and interpolates the four LSBs by moving bottom plates between the buses.
+plate X and interpolates the four LSBs by moving bottom plates between the buses. A 4 pF
+cap_cmim reservoir on the sub-DAC's input holds the bottom plates at VIN while the sampling
+switches open.
 
 X is compared against a replica hold node XR, sampled from the same VCM divider on the same
 edge through an identical bootstrapped switch, so the switch's charge injection and droop
 appear on both inputs. The comparator is a StrongARM latch with a thick-oxide pmos input pair
 and an unclocked tail, whose integration nodes are trimmed by seven binary current legs
-(32 to 0.5 units, each with a mirror on both sides) and a quarter leg. Each latch output
-drives a kit inverter, a weak pmos restores the winning output to VDDA once its inverter has
-switched, and the two inverters set a NAND2 latch that holds the decision (CMP) until the next
-one.
+(32 to 0.5 units, each with a mirror on both sides) and a quarter leg. Its outputs OUTP and
+OUTN drive only the input gates of a strobed regenerative latch of lv devices on VDDA
+(decision_latch). That latch evaluates while CLK and the comparator clock CK are both high,
+which is from the rising edge of CLK that ends an evaluation until the controller resets the
+core. It resolves within a few nanoseconds from the separated core outputs, is precharged
+again every cycle, and sets a NAND2 latch that holds the decision (CMP) until the next one.
+The controller takes its clock through twelve kit delay gates (CLKD, 5.6 ns at ss_cold and
+3.5 ns at ff_hot), so it reads CMP and ends the evaluation only after the strobe.
 
 The SAR controller (rtl/sar_controller.sv) is synthesizable SystemVerilog on the logic supply
 VDDD. It runs the offset search after reset, then converts once every 16 clock cycles, and
@@ -37,7 +43,8 @@ repeats the calibration in place of every 1024th conversion.
 | Sampling switch | sample_switch | bootstrapped switches for X and XR, VCM divider, replica of X |
 | Comparator | comparator_core | StrongARM, seven-bit and quarter trim; drawn and extracted |
 | Bias | bias_cell | 5 nA branch current through 14.5 MOhm of rhigh |
-| Decision latch | decision_latch (in jurel_gauge) | kit inverters, restore pmos, NAND2 latch |
+| Decision latch | decision_latch | strobed lv latch, and2 strobe gate, NAND2 latch |
+| Clock delay | clock_delay (in jurel_gauge) | twelve sg13g2_dlygate4sd3_1 from CLK to the controller's clock |
 | Controller | sar_controller | calibration, SAR search, recalibration |
 
 ## Ports
@@ -55,8 +62,8 @@ repeats the calibration in place of every 1024th conversion.
 | DONE | output | high for one cycle with each new DOUT |
 | CAL_DONE | output | high once the trim is set, low through every calibration |
 
-VDDD must not be below VDDA, because the restore pmos of the decision latch sits on VDDA and
-its gate swings to VDDD.
+VDDA and VDDD are taken equal in every run. The strobe gate and the NAND2 latch sit on VDDD
+and drive the strobed latch on VDDA, so VDDD must not be below VDDA.
 
 ## Operation
 
@@ -75,8 +82,9 @@ no DONE is given while it runs.
 
 ### Conversion
 
-A conversion takes 16 cycles of CLK. The comparator fires while CLK is low and its decision is
-read on the next rising edge.
+A conversion takes 16 cycles of CLK. The comparator fires while CLK is low, the strobed latch
+decides on the next rising edge of CLK, and the controller reads CMP on the same edge of its
+delayed clock.
 
 | Cycle | Action |
 |---|---|
@@ -86,6 +94,18 @@ read on the next rising edge.
 | 3 to 10 | four MSBs, two cycles each: the trial tap on bus A and the comparator fired, then the decision and a new precharge |
 | 11 | the segment's lower end on bus A and upper end on bus B, the first LSB fired |
 | 12 to 14 | three LSBs, one cycle each |
+
+When the sampling switches open, their gate charge pulls X down by about 60 mV for a few
+nanoseconds. Without the input reservoir the bottom plates, which still hang on VIN through
+the source, followed that pull and settled back only after the sample was taken, so X rose by
+1.6 mV at tt and 2.3 mV at ff_hot against XR and every conversion read up to 1.8 LSB low with
+a 100 kOhm source. The 4 pF reservoir on the sub-DAC's input, with wider input switches on
+units 8 and 4, holds the plates through that edge. A scratch deck of the analog top with the
+controls stepped as the controller steps them (extracted core, no mismatch) then gave a
+difference of -0.03 to +0.25 mV between a conversion and a calibration sampling at tt, ff_hot
+and ff_hot_wcs, the same within 0.02 mV with a 1 Ohm and a 100 kOhm source. At ss_cold the
+first conversion sampling after a calibration still reads 0.59 mV with either source, a
+difference that builds up over 4 us as X and XR sink unequally and whose cause is not found.
 
 The code is the number of LSBs below VIN, so the ideal transition from code k-1 to k lies at
 k x VREF/256, and the ideal code of VIN is the integer part of 256 x VIN/VREF.
@@ -111,89 +131,93 @@ schematic with estimated wire loads, and the controller's RTL in Icarus through 
 Corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
 1.32 V, 70 C, bcs passives), all with VREF = 1.0 V.
 
-All figures in this section come from the CI run of commit dda736f (`bash .ci/run` on a clean clone), unless
-a row names another run. Every figure of that run that the run of commit cb10989 also gave is
-the same, to the last digit printed, offset run by offset run. "Extracted" means the whole circuit with the comparator core
-extracted from its layout; "schematic" means blocks that hold no drawn cell; "model" means the
-real-number model with its parameters from that run's block simulations.
+All figures in this section come from the CI run of commit 3776d14 (`bash .ci/run` on a clean
+clone), unless a row names another run. "Extracted" means the whole circuit with the comparator
+core extracted from its layout; "schematic" means blocks that hold no drawn cell; "model" means
+the real-number model with its parameters from that run's block simulations. ff_hot_wcs is ff,
+1.32 V and 70 C with wcs passives.
 
-| Characteristic | Limit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|
-| Worst conversion error of 0.05, 0.27, 0.50, 0.73 and 0.95 V after calibration | at most 1.5 LSB | 0.70 LSB | 0.70 LSB | 1.38 LSB | extracted |
-| Codes of those five inputs (ideal 12.8, 69.1, 128.0, 186.9, 243.2) | | 12, 68, 127, 186, 242 | 12, 68, 127, 186, 242 | 11, 68, 127, 185, 242 | extracted |
-| Calibration, reset release to CAL_DONE | at most 64 cycles | 60.9 | 60.9 | 60.9 | extracted |
-| Analog power with the reference current at 1 kS/s, over four conversion periods | at most 100 nW at tt | 75.9 nW | 21.2 nW | 1280 nW | extracted |
-| VDDD power at 1 kS/s, same periods: kit buffers and decision latch (no row) | | 234 nW | 20.7 nW | 1200 nW | extracted |
-| Residual offset after calibration, 30 samples | at most 1.9 mV | 0.03 to 0.47 mV (29 runs) | 0.03 to 0.41 mV (27 runs) | 0.03 to 0.53 mV (30 runs) | extracted |
-| Offset before trim, same samples | | -12.5 to 10.5 mV | -11.5 to 8.5 mV | -9.5 to 9.5 mV | extracted |
-| Comparator input-referred noise, an estimate from .noise | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | extracted |
-| Latch trip after the clock edge, inputs balanced (noise bench) | | 7.3 us | 14.7 us | 3.3 us | extracted |
-| Tap DNL, 30 samples | at most 0.9 LSB | 0.035 to 0.078 LSB | 0.026 to 0.067 LSB | 0.033 to 0.085 LSB | schematic |
-| Tap INL, 30 samples, worst | | 0.12 LSB | 0.11 LSB | 0.13 LSB | schematic |
-| Stack current from VREF, 30 samples | | 39.7 to 39.8 nA | 1.64 to 1.65 nA | 1.128 to 1.132 uA | schematic |
-| Stack settling from VREF to 0.1 LSB | at most 20 ms | 0.42 ms | 10.4 ms | 0.013 ms | schematic |
-| Bias start-up, supply at 90% to current within 10% | at most 100 us | 52.3 us | 69.4 us | 30.2 us | schematic |
-| Drift of X - XR through a conversion, plates 0.4 V each way, comparator firing | at most 1 mV | 0.077 mV | 0.071 mV | 0.163 mV | extracted |
-| Comparisons 0.25 mV beyond the threshold read the other side (ten each side) | 0 | 0 | 0 | 0 | extracted |
-| Decisions read more than 10% from a rail, whole-ADC run (69 reads) | 0 | 0 | 0 | 0 | extracted |
-| Model against transistors, worst code difference on the five inputs | at most 1 LSB | 1 LSB (12, 69, 127, 186, 243 against 12, 68, 127, 186, 242) | | | model and extracted |
-| ENOB near Nyquist, 2048 conversions of a 499.5 Hz sine with noise | at least 7.3 bit (stretch) | 7.72 bit | 7.59 bit | 7.77 bit | model |
-| Controller bench around the model, failures | 0 | 0 | | | model |
-| Controller reset test, unknown outputs | 0 | 0 | | | RTL |
-| Setup slack, routed controller, slow and fast corners, 5% derate | at least 0 | 8.01 ns | | | flow |
-| Hold slack, same | at least 0 | 0.127 ns | | | flow |
-| Routing violations | 0 | 0 | | | flow |
+| Characteristic | Limit | tt | ss_cold | ff_hot | ff_hot_wcs | From |
+|---|---|---|---|---|---|---|
+| Worst conversion error of 0.05, 0.27, 0.50, 0.73 and 0.95 V, rising and falling, after calibration | at most 1.5 LSB | 0.50 LSB | 0.50 LSB | 0.62 LSB | 0.70 LSB | extracted |
+| Codes of those five inputs (ideal 12.8, 69.1, 128.0, 186.9, 243.2), the same falling | | 12, 69, 128, 186, 243 | 12, 69, 127, 186, 243 | 12, 68, 128, 186, 243 | 12, 68, 127, 186, 242 | extracted |
+| Calibration, reset release to CAL_DONE | at most 64 cycles | 60.9 | 60.9 | 60.9 | 60.9 | extracted |
+| Analog power with the reference current at 1 kS/s, nine conversion periods | at most 100 nW at tt | 81.1 nW | 21.1 nW | 1312 nW | 1290 nW | extracted |
+| The same with VDDD | at most 100 nW at tt | 87.8 nW | 22.7 nW | 1361 nW | 1343 nW | extracted |
+| Decision path's charge a decision from VDDA, CMP loaded by a kit gate | at most 0.1 pC at tt | 0.0196 pC | | | | extracted |
+| Worst tap at RST_N release against its operating point | at most 0.1 LSB | 0.0004 LSB | 0.0003 LSB | 0.00002 LSB | 0.00002 LSB | extracted |
+| Residual offset after calibration, 30 samples | at most 1.9 mV | 0.03 to 0.47 mV | 0.03 to 6.91 mV, missed | 0.03 to 0.59 mV | 0.03 to 0.59 mV | extracted |
+| Offset before trim, same samples | | -9.5 to 6.5 mV | -17.5 to 5.5 mV | -9.5 to 7.5 mV | -11.5 to 8.5 mV | extracted |
+| Comparator input-referred noise, an estimate from .noise | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | 0.50 mV | extracted |
+| Latch trip after the clock edge, inputs balanced (noise bench) | | 7.3 us | 14.7 us | 3.3 us | 5.8 us | extracted |
+| Tap DNL, 30 samples | at most 0.9 LSB | | | worst 0.085 LSB over tt, ss_cold and ff_hot | | schematic |
+| Stack settling from VREF to 0.1 LSB | at most 20 ms | 0.42 ms | 10.4 ms | 0.013 ms | 0.017 ms | schematic |
+| Bias start-up, supply at 90% to current within 10% | at most 100 us | 52.3 us | 69.4 us | 30.2 us | 46.1 us | schematic |
+| Drift of X - XR through a conversion, plates 0.4 V each way, comparator firing | at most 1 mV | 0.134 mV | 0.180 mV | 0.429 mV | 0.165 mV | extracted |
+| Comparisons 0.25 mV beyond the threshold read the other side (ten each side) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Unsettled reads, whole-ADC run (109 reads) | 0 | 0 | 0 | 30, missed | 0 | extracted |
+| Unsettled reads, offset search (30 samples) | 0 | 0 | 148, missed | 0 | 58, missed | extracted |
+| Model against transistors, worst code difference on the five inputs | at most 1 LSB | 1 LSB (12, 69, 128, 187, 243 against 12, 69, 128, 186, 243) | | | | model and extracted |
+| ENOB near Nyquist, 2048 conversions of a 499.5 Hz sine with noise | at least 7.3 bit (stretch) | 7.71 bit | 7.59 bit | 7.77 bit | 7.75 bit | model |
+| Controller bench around the model, failures | 0 | 0 | | | | model |
+| Controller reset test, unknown outputs | 0 | 0 | | | | RTL |
+| Setup slack, routed controller, slow and fast corners, 5% derate | at least 0 | 8.01 ns | | | | flow |
+| Hold slack, same | at least 0 | 0.127 ns | | | | flow |
+| Routing violations | 0 | 0 | | | | flow |
 
-The residual offset row is not met as a row, because some of its 90 runs stop with timestep too
-small while the decision latch's restore edge meets the core's regeneration near balance (tt
-sample 4 and ss_cold samples 17, 21 and 27). Every run that finished lies under 0.53 mV, and
-the row stays on the pending list until no run stops. At ff_hot the inputs of 0.05 and 0.73 V
-read one code below the schematic's, which puts the worst error at 1.38 LSB.
+The offset rows miss at ss_cold and the read row of the whole-ADC run misses at ff_hot. At
+ss_cold six samples leave 4.0 to 6.9 mV after calibration, five of them with every comparison
+of the search read unsettled, and 12 of the 30 runs have a comparison that stops with timestep
+too small about 30 ns into the strobe edge. At ff_hot 30 of 109 reads of the whole-ADC run
+find the strobed latch still precharged 4.0 ns after CLK, when the controller reads, so those
+decisions are the previous ones although every code is correct. Their causes are not found,
+and the rows are on the pending list.
 
 ## Offset of every sample
 
 The offset before trim (mV, at the reset code with the quarter leg off, to 1 mV), the trim code
 that the calibration found, and the residual after calibration (mV, to 0.0625 mV) of every
-mismatch sample, from the offset bench in the CI run of commit dda736f (extracted core). "stopped" marks a run
-that ended with timestep too small.
+mismatch sample, from the offset bench in the CI run of commit 3776d14 (extracted core). A
+star marks a run with unsettled reads, whose figures are not trustworthy, and "stopped" a run
+with a comparison that stopped with timestep too small.
 
-| Sample | tt before | tt trim | tt after | ss_cold before | ss_cold trim | ss_cold after | ff_hot before | ff_hot trim | ff_hot after |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.5 | 62 | 0.03 | 0.5 | 63 | 0.03 | 1.5 | 62 | 0.28 |
-| 2 | -6.5 | 73 | 0.03 | -6.5 | 73 | 0.09 | -9.5 | 76 | 0.22 |
-| 3 | -2.5 | 67 | 0.09 | -1.5 | 66 | 0.03 | -5.5 | 70 | 0.16 |
-| 4 | stopped |  |  | -1.5 | 66 | 0.34 | 0.5 | 62 | 0.22 |
-| 5 | 2.5 | 59 | 0.47 | 1.5 | 60 | 0.34 | 0.5 | 62 | 0.41 |
-| 6 | -0.5 | 64 | 0.09 | -0.5 | 64 | 0.09 | -0.5 | 64 | 0.16 |
-| 7 | -12.5 | 81 | 0.09 | -11.5 | 81 | 0.03 | -4.5 | 69 | 0.09 |
-| 8 | -1.5 | 65 | 0.03 | -0.5 | 65 | 0.22 | 2.5 | 60 | 0.09 |
-| 9 | 2.5 | 59 | 0.03 | 3.5 | 58 | 0.22 | 6.5 | 56 | 0.09 |
-| 10 | -0.5 | 64 | 0.03 | -0.5 | 64 | 0.28 | 1.5 | 61 | 0.53 |
-| 11 | 0.5 | 63 | 0.03 | 1.5 | 61 | 0.22 | 4.5 | 59 | 0.16 |
-| 12 | -4.5 | 69 | 0.16 | -3.5 | 69 | 0.22 | -4.5 | 69 | 0.34 |
-| 13 | -1.5 | 66 | 0.28 | -2.5 | 67 | 0.16 | 2.5 | 61 | 0.16 |
-| 14 | 0.5 | 61 | 0.03 | 0.5 | 61 | 0.16 | 2.5 | 59 | 0.16 |
-| 15 | 10.5 | 48 | 0.22 | 8.5 | 49 | 0.09 | 9.5 | 50 | 0.03 |
-| 16 | -2.5 | 67 | 0.09 | -2.5 | 67 | 0.03 | -5.5 | 70 | 0.09 |
-| 17 | -2.5 | 67 | 0.03 | stopped |  |  | -4.5 | 69 | 0.09 |
-| 18 | 0.5 | 62 | 0.47 | 0.5 | 63 | 0.22 | 0.5 | 63 | 0.22 |
-| 19 | 0.5 | 63 | 0.09 | 0.5 | 62 | 0.28 | -2.5 | 66 | 0.28 |
-| 20 | 4.5 | 57 | 0.16 | 4.5 | 56 | 0.09 | 6.5 | 54 | 0.41 |
-| 21 | 3.5 | 59 | 0.03 | stopped |  |  | 2.5 | 61 | 0.09 |
-| 22 | 5.5 | 54 | 0.41 | 6.5 | 54 | 0.22 | 8.5 | 52 | 0.41 |
-| 23 | 1.5 | 61 | 0.03 | 1.5 | 61 | 0.16 | 2.5 | 60 | 0.16 |
-| 24 | 2.5 | 59 | 0.41 | 2.5 | 59 | 0.16 | 6.5 | 54 | 0.53 |
-| 25 | -4.5 | 70 | 0.09 | -3.5 | 68 | 0.41 | -9.5 | 75 | 0.28 |
-| 26 | 3.5 | 58 | 0.22 | 3.5 | 58 | 0.09 | 2.5 | 60 | 0.09 |
-| 27 | 2.5 | 58 | 0.47 | stopped |  |  | 3.5 | 59 | 0.28 |
-| 28 | -8.5 | 75 | 0.22 | -6.5 | 74 | 0.03 | -7.5 | 74 | 0.09 |
-| 29 | -2.5 | 67 | 0.03 | -2.5 | 67 | 0.09 | -2.5 | 67 | 0.22 |
-| 30 | 1.5 | 61 | 0.09 | 0.5 | 61 | 0.28 | -1.5 | 65 | 0.16 |
+| Sample | tt before | tt trim | tt after | ss_cold before | ss_cold trim | ss_cold after | ff_hot before | ff_hot trim | ff_hot after | ff_hot_wcs before | ff_hot_wcs trim | ff_hot_wcs after |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -5.5 | 72 | 0.22 | -5.5 | 72 | 0.03 stopped | -4.5 | 69 | 0.16 | -4.5 | 69 | 0.28 * |
+| 2 | 0.5 | 62 | 0.16 | 0.5 | 61 | 1.03 stopped | -5.5 | 71 | 0.22 | -6.5 | 73 | 0.03 * |
+| 3 | -9.5 | 76 | 0.03 | -8.5 | 76 | 0.34 stopped | -9.5 | 76 | 0.09 | -11.5 | 78 | 0.34 |
+| 4 | -4.5 | 70 | 0.28 | -17.5 | 70 | 4.03 stopped | -2.5 | 66 | 0.28 | -2.5 | 66 | 0.22 * |
+| 5 | -1.5 | 65 | 0.09 | -0.5 | 65 | 0.16 | 4.5 | 58 | 0.16 | 4.5 | 58 | 0.22 |
+| 6 | 0.5 | 61 | 0.28 | 0.5 | 61 | 0.22 | 2.5 | 59 | 0.03 | 4.5 | 57 | 0.03 |
+| 7 | -1.5 | 66 | 0.03 | -2.5 | 68 | 0.84 stopped | 1.5 | 62 | 0.22 | 1.5 | 61 | 0.41 |
+| 8 | -1.5 | 66 | 0.03 | -2.5 | 67 | 0.03 | 2.5 | 60 | 0.03 | 3.5 | 59 | 0.09 |
+| 9 | 1.5 | 61 | 0.22 | 0.5 | 62 | 0.09 stopped | 1.5 | 62 | 0.03 | 0.5 | 63 | 0.47 |
+| 10 | -1.5 | 65 | 0.22 | -0.5 | 64 | 0.28 | -2.5 | 66 | 0.47 | -3.5 | 68 | 0.41 |
+| 11 | -1.5 | 65 | 0.03 | -1.5 | 65 | 0.41 stopped | -4.5 | 69 | 0.59 | -5.5 | 70 | 0.47 |
+| 12 | 1.5 | 61 | 0.16 | 1.5 | 60 | 0.22 | -7.5 | 74 | 0.09 | -11.5 | 80 | 0.09 * |
+| 13 | 0.5 | 63 | 0.09 | -0.5 | 64 | 0.16 | 4.5 | 59 | 0.22 | 5.5 | 58 | 0.22 |
+| 14 | -1.5 | 66 | 0.09 | -1.5 | 66 | 0.22 | -5.5 | 70 | 0.09 | -8.5 | 75 | 0.22 * |
+| 15 | -0.5 | 64 | 0.03 | -0.5 | 98 | 4.97 * | -2.5 | 66 | 0.34 | -4.5 | 69 | 0.03 |
+| 16 | -0.5 | 64 | 0.03 | -1.5 | 64 | 0.16 stopped | -3.5 | 68 | 0.09 | -4.5 | 69 | 0.59 |
+| 17 | -0.5 | 65 | 0.28 | -0.5 | 64 | 0.16 | 4.5 | 57 | 0.41 | 8.5 | 52 | 0.41 |
+| 18 | 1.5 | 60 | 0.16 | 2.5 | 58 | 4.28 * | 0.5 | 62 | 0.47 | 1.5 | 62 | 0.09 * |
+| 19 | 0.5 | 62 | 0.28 | 0.5 | 62 | 0.34 stopped | 4.5 | 57 | 0.28 | 6.5 | 54 | 0.28 |
+| 20 | -3.5 | 68 | 0.28 | -2.5 | 67 | 0.34 stopped | -3.5 | 67 | 0.22 | -2.5 | 67 | 0.28 |
+| 21 | 1.5 | 61 | 0.28 | 1.5 | 61 | 0.22 | -4.5 | 69 | 0.09 | -6.5 | 72 | 0.34 |
+| 22 | 6.5 | 53 | 0.47 | 5.5 | 56 | 1.59 * | 7.5 | 54 | 0.09 | 8.5 | 52 | 0.47 |
+| 23 | -0.5 | 65 | 0.28 | -1.5 | 65 | 0.22 | 1.5 | 62 | 0.09 | 2.5 | 60 | 0.28 |
+| 24 | -3.5 | 68 | 0.09 | -3.5 | 68 | 4.53 stopped | 2.5 | 60 | 0.28 | 4.5 | 57 | 0.03 |
+| 25 | 4.5 | 56 | 0.28 | 5.5 | 56 | 0.22 | 3.5 | 60 | 0.34 | 2.5 | 60 | 0.22 |
+| 26 | 1.5 | 60 | 0.16 | 1.5 | 60 | 0.09 | 5.5 | 56 | 0.09 | 5.5 | 56 | 0.34 |
+| 27 | 0.5 | 61 | 0.16 | 1.5 | 60 | 0.09 | 2.5 | 60 | 0.16 | 3.5 | 58 | 0.47 |
+| 28 | 0.5 | 62 | 0.16 | 0.5 | 62 | 5.72 * | 1.5 | 61 | 0.28 | 3.5 | 60 | 0.03 stopped |
+| 29 | -0.5 | 64 | 0.09 | -16.5 | 88 | 6.91 * | 1.5 | 61 | 0.03 | 2.5 | 60 | 0.03 |
+| 30 | 1.5 | 61 | 0.09 | 2.5 | 60 | 0.16 stopped | 5.5 | 57 | 0.09 | 7.5 | 54 | 0.03 |
 
 ![Offset before and after trim](figures/offset_histogram.png)
 
 Every plot in this datasheet is drawn by doc/figures.py (`make figures`): the offset histogram
-from the offset runs of the CI run of commit dda736f, the model's plots from the 28 model
+from the offset runs of the CI run of commit dda736f (the old decision latch), the model's plots from the 28 model
 linearity samples at tt named below, and the layout from build/gds/comparator_core.gds.
 
 ## Real-number model
@@ -207,7 +231,8 @@ the switches open, and the input-referred noise from the noise bench. kT/C noise
 X and XR at every sampling edge and comparator noise at every decision, both seeded.
 
 The parameters that the model took at each corner, printed by the model bench of the CI run of commit dda736f
-(every one of them is also in the bench's model.params):
+on the old decision latch (every one of them is also in the bench's model.params). They have not been
+tabled again for the present design, whose model bench ran in the CI run of commit 3776d14:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -296,22 +321,20 @@ squares.
 
 ## Area and power
 
-Analog power at 1 kS/s, from VDDA and VREF together and averaged over four conversion periods
-after calibration, is 75.9 nW at tt, 21.2 nW at ss_cold and 1.28 uW at ff_hot (adc bench,
-CI run of commit dda736f, extracted core). The specification gives power at tt only. The
-stack takes 39.7 nA from VREF at tt, the bias cell about 10 nA, and the comparator's tail and
-trim legs flow all the time, in reset as well. At ff_hot the stack alone draws 1.13 uA from VREF,
-because its subthreshold current grows steeply with temperature.
+Analog power at 1 kS/s, from VDDA and VREF together and averaged over the nine conversion
+periods between the first and the last result of the adc bench, is 81.1 nW at tt, 21.1 nW at
+ss_cold, 1.31 uW at ff_hot and 1.29 uW at ff_hot_wcs (CI run of commit 3776d14, extracted
+core). The specification gives power at tt only. The stack takes about 40 nA from VREF at tt,
+the bias cell about 10 nA, and the comparator's tail and trim legs flow all the time, in reset
+as well. At ff_hot the stack alone draws 1.13 uA from VREF, because its subthreshold current
+grows steeply with temperature.
 
-VDDD is not in the specification's power row, but the same bench averages it over the same
-periods: 234 nW at tt, 20.7 nW at ss_cold and 1.20 uW at ff_hot (adc bench, CI run of commit
-dda736f, extracted core). It feeds the kit buffers of the control lines, the bench's clock
-buffer and the decision latch; the controller runs as logic in Icarus and its own current is
-not simulated. The spread between corners points at the decision latch for most of the tt
-figure, an estimate that no run has split by block: each winning output climbs through its
-inverter's threshold at the rate of the integration node, and the inverter conducts from VDDD
-to VSS for a few us every decision (22.6 pC in one offset-bench comparison at tt) (Design failures, crowbar current of
-the decision latch on VDDD). Budget VDDD for it.
+VDDD adds 6.6 nW at tt, so the converter draws 87.8 nW from its three supplies together, and
+48 to 53 nW at ff_hot and ff_hot_wcs (same run). VDDD feeds the strobe gate and NAND2 latch of
+the decision path, the clock delay's buffer, the CMP receiver and the bench's clock buffer.
+The controller runs as logic in Icarus and its own current, with that of its output cells that
+drive the control lines, is not simulated. The strobed latch itself draws 0.0196 pC a decision
+from VDDA at tt (memory bench, same run), about 0.16 nW at 8 decisions a conversion.
 
 | Block | Area | Source |
 |---|---|---|
@@ -319,20 +342,20 @@ the decision latch on VDDD). Budget VDDD for it.
 | Reference stack | about 40,000 um2 for 3,360 fingers of 10 um at L = 0.5 um, with its 15 tap capacitors of 2,000 um2 over it | estimate, not drawn |
 | Bias resistor | about 4,000 um2 of rhigh | estimate, not drawn |
 
-The sub-DAC, sampling switch, multiplexer and decision latch are small against the stack and
-are not drawn.
+The sub-DAC with its 4 pF input reservoir (2,704 um2 of cap_cmim), the sampling switch, the
+multiplexer and the decision latch are small against the stack and are not drawn.
 
 ## Verification
 
-The sign-off command `signoff` runs every bench below at tt, ss_cold and ff_hot (30 fixed-seed
-mismatch samples where a row asks for them) and holds each figure to its row. Its last line is
-the verdict, and only SIGNOFF PASS is signed off.
+The sign-off command `signoff` runs every bench below at tt, ss_cold, ff_hot and ff_hot_wcs
+(30 fixed-seed mismatch samples where a row asks for them) and holds each figure to its row.
+Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| adc | whole converter and controller, VREF through 200 Ohm, VIN through 100 kOhm; calibration, then 0.05, 0.27, 0.50, 0.73 and 0.95 V | worst error, calibration length, power, unsettled reads |
+| adc | whole converter and controller, VREF through 200 Ohm, VIN through 100 kOhm, from a converged operating point; calibration, then 0.05, 0.27, 0.50, 0.73 and 0.95 V rising and the same five falling | worst error of the ten, calibration length, power, power with VDDD, worst tap at reset release, unsettled reads |
 | offset | comparator core, bias cell, sampling switch and decision latch, plates on VSS; the controller's search with one comparison a bit, then a bisection of the residual | offset before trim, trim code, residual, unsettled reads |
-| memory | as offset; ten comparisons 0.25 mV beyond the threshold on each side | disagreements, unsettled reads |
+| memory | as offset; ten comparisons 0.25 mV beyond the threshold on each side, with a strobe in every sampling cycle | disagreements, unsettled reads, decision path's charge a decision from VDDA |
 | hold | sampling switch, sub-DAC and comparator firing, plates stepped 0.4 V each way | drift of X - XR |
 | noise | comparator core and bias cell in the integration phase, .noise | input-referred noise, an estimate |
 | taps | stack with the idle multiplexer's leakage | tap DNL, INL, stack current |
@@ -343,12 +366,11 @@ the verdict, and only SIGNOFF PASS is signed off.
 | flow | controller through OpenROAD-flow-scripts on ihp-sg13g2, timed at slow and fast corners with a 5% derate | setup and hold slack, routing violations |
 
 Every bench that reads a comparator decision limits the time step through the evaluation
-(100 ns in the adc bench, 50 ns elsewhere), and counts a read as unsettled when a latch output
-is more than 10% from its rail at the moment of the read. Halving the step moved no threshold
-by more than 0.04 mV with the schematic core. With the drawn core and the restore devices it
-was repeated for the offset and memory benches at tt and the offset circuit at ss_cold and
-ff_hot, with no change at their resolutions, but not for the whole-ADC run (Design failures,
-latch regeneration).
+(100 ns in the adc and offset benches, 50 ns in the memory bench). A read is settled only when
+OUTP and OUTN stand at least half the supply apart at the strobe, and DP and DN of the strobed
+latch are complementary within 10% of their rails at the controller's clock edge with CMP
+agreeing. The comparator benches have no controller, so they give that edge as a source
+3.5 ns after CLK, earlier than the clock delay gives it at any corner. Halving the step left the offset, trim code and residual of the offset bench unchanged at tt and ss_cold (100 ns against 50 ns) and the memory bench's threshold unchanged at tt (50 ns against 25 ns), in runs of this session without mismatch. The same check of the whole-ADC run is not made on the present design.
 
 Longer runs are kept outside CI and recorded in the README with their runs: the crossings of
 process, supply, temperature and passives (three of four meet every figure; fast devices at

@@ -119,3 +119,11 @@ d_cosim's outputs stand at 0 in the operating point, and the controller's reset 
 ## Sampling edge pulled the plates through the source
 
 The NMOS gate of the sampling switch falls from its boosted level in about a nanosecond, and its charge drove X down about 60 mV while the plates hung on VIN through 100 kOhm with only about 20 fF there. The plates and VIN followed and then recovered after X was isolated, lifting X against XR by 1.6 mV at tt and 2.3 mV at ff_hot, so every code read low by up to 1.8 LSB at ff_hot. A 4 pF cap_cmim reservoir on the sub-DAC's VIN, with the input switches of units 8 and 4 widened four and two times, brings the difference between a conversion and a calibration sampling under 0.25 mV at tt, ff_hot and ff_hot_wcs. A slower booster edge alone made it worse (3 mV at a 13 ns edge). At ss_cold the first conversion sampling after a calibration still reads 0.59 mV with either source, which builds up over 4 us as X and XR sink unequally; its cause is not found.
+
+## Offset reads on the strobed latch
+
+In the CI run of commit 3776d14 the offset rows missed at ss_cold. With mismatch, six of the 30 samples left 4.03 to 6.91 mV after calibration, and five of them read every one of their 22 comparisons unsettled, so the search ran on decisions that the bench does not trust. 12 of the 30 ss_cold runs and one at ff_hot_wcs had a comparison stop with timestep too small about 30 ns into the strobe edge (near 28.03 us), at the CLK buffer's inner node, VREF or X, the failure that the strobed latch first met with the 10 fA current tolerance and that disappeared with the default one in the runs without mismatch. At ff_hot_wcs seven samples read 1 to 20 comparisons unsettled with residuals under 0.6 mV. tt and ff_hot were clean. An unsettled read here means either that OUTP and OUTN stood less than half the supply apart at the strobe, 25 us after CK, or that DP, DN and CMP were off their rails at the read, and the bench does not yet say which, so the cause is not found. This is the first attempt at the offset rows with this circuit.
+
+## Whole-ADC reads at ff_hot
+
+In the same CI run, 30 of the 109 reads of the whole-ADC run at ff_hot found DP and DN both still precharged when CLKD rose, 4.0 ns after CLK, and CMP still held the previous decision. The core's outputs stood fully apart (1.29 V against 0 V) at the strobe. The ten codes were still correct (worst error 0.62 LSB), and ff_hot_wcs, with the same devices and a 9.3 ns delay from its slow passives, read none unsettled, as did tt and ss_cold. The strobed latch resolves such inputs in about 0.3 ns at ff_hot in a bench of its own, so either the rc delay with fast passives is too short for the strobe gate and latch in place, or the steps across the strobe edge are too long for the latch to regenerate in them. The cause is not found.
