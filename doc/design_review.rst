@@ -164,7 +164,9 @@ before it was fixed, and each is now covered by a row of the project's configura
        (CI run of dda736f: tt sample 4, ss_cold samples 17, 21 and 27), where the restore
        device and the NAND latch regenerate together mid-rail. Three recorded attempts
        (restore length, trtol, a Schmitt trigger in place of the inverters) did not remove
-       them. The strobed latch of L8 removed the restore loop, and with it these stops.
+       them. The strobed latch of L8 removed the restore loop, but 12 ss_cold runs and one
+       at ff_hot_wcs now stop at the strobe edge instead (CI run of 3776d14), so the offset
+       rows are on the pending list again.
      - Every bench of CI, at every corner; rows offset_reads and memory_reads.
    * - L5
      - serious
@@ -215,7 +217,8 @@ was then read again against the specification (DP1 to DP5).
      - The inverters and restore devices are gone. A strobed regenerative latch of lv devices
        on VDDA (decision_latch) takes OUTP and OUTN on its input gates only, is strobed by
        CLK gated with CK, and sets a NAND2 latch for CMP.
-     - Rows offset and offset_reads at four corners, 30 samples; decision_charge; total_power.
+     - Rows offset and offset_reads at four corners, 30 samples (missed at ss_cold and, for
+       reads, ff_hot_wcs, pending); decision_charge; total_power.
    * - L9
      - serious
      - The configurations of the runs outside CI lacked trtol=1, and the crossing miss at ff,
@@ -277,10 +280,13 @@ was then read again against the specification (DP1 to DP5).
      - serious
      - ss_cold. A strobe on the edge that resets the core races the reset, and a late decision
        read from a latch that is never cleared returns the previous bit.
-     - The controller takes CLK through twelve kit delay gates (5.6 ns at ss_cold against the
-       latch's 4.1 ns worst resolution), so the core resets and the controller reads after the
-       strobe. The strobed latch resets whenever CLK or CK is low.
-     - Offset row at ss_cold, 30 samples; memory bench; halving of the step.
+     - The controller takes CLK through an rhigh and cap_cmim delay into one kit buffer (11.9 ns
+       at ss_cold against the latch's 4.1 ns worst resolution, 4.8 ns at ff_hot), so the core
+       resets and the controller reads after the strobe. Twelve kit delay gates did the same
+       but tripled the whole converter's CPU time. The strobed latch resets whenever CLK or CK
+       is low.
+     - Offset row at ss_cold, 30 samples (missed, pending); memory bench; halving of the step;
+       adc_reads, which misses at ff_hot (pending).
    * - DP4
      - serious
      - ff, 1.32 V, 70 C, wcs passives, an input near a code edge.
