@@ -19,7 +19,8 @@ comparator is a StrongARM with a thick-oxide input pair, a seven-bit current tri
 quarter centring leg, compared against a replica hold node XR that is sampled on the same
 edge as X. A strobed regenerative latch on VDDA takes its decision on the rising edge of CLK,
 half a cycle after the core fired, and sets a NAND2 latch for CMP. The controller takes its
-clock through twelve kit delay gates, so it reads CMP and resets the core only after the strobe.
+clock through an rhigh and cap_cmim delay into one kit buffer, so it reads CMP and resets the
+core only after the strobe.
 
 The bias cell's 14.5 MOhm resistor is rhigh (1360 Ohm per square). The specification names
 rsil, but at 7 Ohm per square the same resistor would need about two million squares.
@@ -40,7 +41,7 @@ rsil, but at 7 Ohm per square the same resistor would need about two million squ
                           | sample_switch |----------------------- XR ---+   | bias_cell |
                           | booster, VCM  |                                  +-----------+
                           +---------------+
-  CLK --> 12 kit delay gates --> CLKD --> sar_controller (SystemVerilog) --> switches, CK, trim
+  CLK --> rc delay, kit buffer --> CLKD --> sar_controller (SystemVerilog) --> switches, CK, trim
                                                ^ CMP                         DOUT[7:0], DONE, CAL_DONE
 ```
 

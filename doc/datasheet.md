@@ -28,8 +28,9 @@ OUTN drive only the input gates of a strobed regenerative latch of lv devices on
 which is from the rising edge of CLK that ends an evaluation until the controller resets the
 core. It resolves within a few nanoseconds from the separated core outputs, is precharged
 again every cycle, and sets a NAND2 latch that holds the decision (CMP) until the next one.
-The controller takes its clock through twelve kit delay gates (CLKD, 5.6 ns at ss_cold and
-3.5 ns at ff_hot), so it reads CMP and ends the evaluation only after the strobe.
+The controller takes its clock through an rhigh and cap_cmim delay into one kit buffer (CLKD,
+11.9 ns at ss_cold, 7.9 ns at tt and 4.8 ns at ff_hot), so it reads CMP and ends the evaluation
+only after the strobe.
 
 The SAR controller (rtl/sar_controller.sv) is synthesizable SystemVerilog on the logic supply
 VDDD. It runs the offset search after reset, then converts once every 16 clock cycles, and
@@ -44,7 +45,7 @@ repeats the calibration in place of every 1024th conversion.
 | Comparator | comparator_core | StrongARM, seven-bit and quarter trim; drawn and extracted |
 | Bias | bias_cell | 5 nA branch current through 14.5 MOhm of rhigh |
 | Decision latch | decision_latch | strobed lv latch, and2 strobe gate, NAND2 latch |
-| Clock delay | clock_delay (in jurel_gauge) | twelve sg13g2_dlygate4sd3_1 from CLK to the controller's clock |
+| Clock delay | clock_delay (in jurel_gauge) | rhigh and cap_cmim into one sg13g2_buf_1, from CLK to the controller's clock |
 | Controller | sar_controller | calibration, SAR search, recalibration |
 
 ## Ports
