@@ -124,8 +124,8 @@ The NMOS gate of the sampling switch falls from its boosted level in about a nan
 
 In the CI run of commit 3776d14 the offset rows missed at ss_cold. With mismatch, six of the 30 samples left 4.03 to 6.91 mV after calibration, and five of them read every one of their 22 comparisons unsettled, so the search ran on decisions that the bench does not trust. 12 of the 30 ss_cold runs and one at ff_hot_wcs had a comparison stop with timestep too small about 30 ns into the strobe edge (near 28.03 us), at the CLK buffer's inner node, VREF or X, the failure that the strobed latch first met with the 10 fA current tolerance and that disappeared with the default one in the runs without mismatch. At ff_hot_wcs seven samples read 1 to 20 comparisons unsettled with residuals under 0.6 mV. tt and ff_hot were clean. An unsettled read here means either that OUTP and OUTN stood less than half the supply apart at the strobe, 25 us after CK, or that DP, DN and CMP were off their rails at the read, and the bench does not yet say which, so the cause is not found. This is the first attempt at the offset rows with this circuit.
 
+A scratch run after that CI run printed every comparison of ss_cold samples 1 to 4. The core's outputs stood 0.83 to 1.0 V apart at every strobe, so the core decides in time. In sample 4, though, every read found DP and DN both near 1.09 V, not yet resolved, 3.5 ns after CLK. That is the fixed edge at which the comparator benches read, while the analog top's own delay gives 11.9 ns at ss_cold. A second scratch run read the offset bench at the analog top's own delay (xdelay in place of the fixed edge, signoff sim with 30 samples at each corner, run in this session and not committed). At ss_cold it left only sample 13 over the limit (2.84 mV), and every one of its 15 unsettled reads came from the 11 runs with a stopped comparison. At tt, though, sample 12 then ended on trim code 47 with the residual at the 8 mV edge of its window, with no unsettled read, where the CI run had found code 61 and 0.16 mV. That is not understood, so the benches still read at 3.5 ns.
+
 ## Whole-ADC reads at ff_hot
 
 In the same CI run, 30 of the 109 reads of the whole-ADC run at ff_hot found DP and DN both still precharged when CLKD rose, 4.0 ns after CLK, and CMP still held the previous decision. The core's outputs stood fully apart (1.29 V against 0 V) at the strobe. The ten codes were still correct (worst error 0.62 LSB), and ff_hot_wcs, with the same devices and a 9.3 ns delay from its slow passives, read none unsettled, as did tt and ss_cold. The strobed latch resolves such inputs in about 0.3 ns at ff_hot in a bench of its own, so either the rc delay with fast passives is too short for the strobe gate and latch in place, or the steps across the strobe edge are too long for the latch to regenerate in them. The cause is not found.
-
-A scratch run after that CI run printed every comparison of ss_cold samples 1 to 4. The core's outputs stood 0.83 to 1.0 V apart at every strobe, so the core decides in time. In sample 4, though, every read found DP and DN both near 1.09 V, not yet resolved, 3.5 ns after CLK. That is the fixed edge at which the comparator benches read, while the analog top's own delay gives 11.9 ns at ss_cold. A second scratch run read the offset bench at the analog top's own delay (xdelay in place of the fixed edge, signoff sim with 30 samples at each corner, run in this session and not committed). At ss_cold it left only sample 13 over the limit (2.84 mV), and every one of its 15 unsettled reads came from the 11 runs with a stopped comparison. At tt, though, sample 12 then ended on trim code 47 with the residual at the 8 mV edge of its window, with no unsettled read, where the CI run had found code 61 and 0.16 mV. That is not understood, so the benches still read at 3.5 ns.
