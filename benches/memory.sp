@@ -106,8 +106,8 @@ let threshold_mv = 1e3*threshold
 * calibration timing: CLK at 16 kHz, one cycle with SAMPLE high, then one with the switches
 * open and CK high in its second half, ten times
 * As from the controller, CK rises 250 ns after CLK starts to fall and falls, with SAMPLE
-* rising, 250 ns after CLK starts to rise, past the read on CLKD. The strobe of each sampling cycle finds CK low and
-* must leave CMP as it was.
+* rising, 250 ns after CLK starts to rise, past the read on CLKD. The strobe of each
+* sampling cycle finds CK low and must leave CMP as it was.
 alter @vstrobe[pulse] = [ 0 $&high 62.5u 100n 100n 31.15u 62.5u ]
 alter @vread[pulse] = [ 0 $&high 62.5535u 1n 1n 31.2u 62.5u ]
 alter @vsample[pulse] = [ 0 $&high 250n 10n 10n 62.24u 125u ]
