@@ -25,22 +25,10 @@ xbias VDDA VSS VBP bias_cell
 xcomparator VDDA VSS X XR CK OUTP OUTN VBP
 + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMQ comparator_core
 
-* decision latch, strobed by CLK, and the controller's clock after it
-xlatch VDDA VDDD VSS OUTP OUTN CLK CK CMP decision_latch
-xdelay CLK CLKD VDDD VSS clock_delay
+* decision latch and the controller's clock delay
+* One kit buffer takes the product clock for both, so a slow CLK edge cannot split the
+* thresholds of the strobe gate and the delay.
+xclock CLKB CLK VDDD VSS sg13g2_buf_1
+xlatch VDDA VDDD VSS OUTP OUTN CLKB CK CMP decision_latch
+xdelay CLKB CLKD VDDD VSS clock_delay
 .ends jurel_gauge
-
-* The controller reads CMP on the rising edge of CLKD, and its comparator clock falls only
-* after that edge, so this delay must outlast the strobed latch's resolution at ss_cold, 4.1 ns
-* from core outputs only half the supply apart, the least separation that a read accepts.
-* It gives 11.9 ns at ss_cold, 7.9 ns at tt and 4.8 ns at ff_hot. An rc into one kit buffer
-* stands in place of a chain of kit delay gates, because twelve gates in sequence, each with
-* a sub-ns edge, tripled the CPU time of the whole-converter runs. The buffer sees a 7 ns edge
-* twice a cycle, a few fC of crowbar charge.
-.subckt clock_delay CLK CLKD VDDD VSS
-* 200 squares, about 270 kOhm at tt
-XRDELAY CLK MID VSS rhigh w=0.5u l=100u
-* 24 fF
-XCDELAY MID VSS cap_cmim w=4u l=4u
-xrestore CLKD MID VDDD VSS sg13g2_buf_1
-.ends clock_delay
