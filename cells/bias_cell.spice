@@ -10,8 +10,10 @@ XMP2 VN VBP VDDA VDDA sg13_lv_pmos w=14.4u l=4u ng=24
 XMN1 VN VN VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XMN2 VBP VN VR VSS sg13_hv_nmos w=16u l=2u ng=8
 
-* n UT ln 8 across about 14.5 MOhm sets 5 nA
-XR1 VR VSS VSS rhigh w=0.5u l=412u b=7
+* n UT ln 8 across about 12 MOhm sets 6 nA
+* 6 nA rather than 5, so the comparator's winning output clears half the supply at the
+* strobe at ff, 70 C with slow passives, where this resistor is largest
+XR1 VR VSS VSS rhigh w=0.5u l=343u b=7
 
 * start-up
 * the capacitor lifts SU with the supply ramp and the stack holds it up from DC, so the
