@@ -54,25 +54,27 @@ meas tran second_release when v(resetsource)=0.6 rise=2
 meas tran second_calibrated when v(caldoneout)=0.6 rise=2
 let first_cal_cycles = (first_calibrated - first_release)/cycle
 let second_cal_cycles = (second_calibrated - second_release)/cycle
-meas tran cal_done_in_reset find v(caldoneout) at=$&second_release
+meas tran cal_done_in_reset find v(caldoneout) when v(resetsource)=0.6 rise=2
 print first_cal_cycles second_cal_cycles cal_done_in_reset
 
 * every result, with the input one cycle after its sampling edge
+* Both are taken at the first point from their time on.
+let points = length(time)
 let index = 1
 while index le 5
   meas tran finished when v(doneout)=0.6 rise=$&index
-  let read = finished + cycle/4
-  let taken = finished - 14.5*cycle
-  meas tran input find v(insource) at=$&taken
-  meas tran supply find v(vddd) at=$&read
-  meas tran bit7 find v(code7) at=$&read
-  meas tran bit6 find v(code6) at=$&read
-  meas tran bit5 find v(code5) at=$&read
-  meas tran bit4 find v(code4) at=$&read
-  meas tran bit3 find v(code3) at=$&read
-  meas tran bit2 find v(code2) at=$&read
-  meas tran bit1 find v(code1) at=$&read
-  meas tran bit0 find v(code0) at=$&read
+  let read_index = floor(mean(time lt finished + cycle/4)*points + 0.5)
+  let input_index = floor(mean(time lt finished - 14.5*cycle)*points + 0.5)
+  let input = v(insource)[input_index]
+  let supply = v(vddd)[read_index]
+  let bit7 = v(code7)[read_index]
+  let bit6 = v(code6)[read_index]
+  let bit5 = v(code5)[read_index]
+  let bit4 = v(code4)[read_index]
+  let bit3 = v(code3)[read_index]
+  let bit2 = v(code2)[read_index]
+  let bit1 = v(code1)[read_index]
+  let bit0 = v(code0)[read_index]
   let code = 128*(bit7 gt supply/2) + 64*(bit6 gt supply/2) + 32*(bit5 gt supply/2) + 16*(bit4 gt supply/2)
   let code = code + 8*(bit3 gt supply/2) + 4*(bit2 gt supply/2) + 2*(bit1 gt supply/2) + (bit0 gt supply/2)
   let error = code + 0.5 - 256*input/v(refsource)[0]
@@ -81,12 +83,12 @@ while index le 5
 end
 
 * hold nodes through the stopped clock
-let before = hold_start
-meas tran held_start find v(xadc.x) at=$&before
-meas tran held_start_r find v(xadc.xr) at=$&before
-let after = hold_end - 1u
-meas tran held_end find v(xadc.x) at=$&after
-meas tran held_end_r find v(xadc.xr) at=$&after
+let start_index = floor(mean(time lt hold_start)*points + 0.5)
+let end_index = floor(mean(time lt hold_end - 1u)*points + 0.5)
+let held_start = v(xadc.x)[start_index]
+let held_start_r = v(xadc.xr)[start_index]
+let held_end = v(xadc.x)[end_index]
+let held_end_r = v(xadc.xr)[end_index]
 let hold_droop_mv = 1e3*((held_end - held_end_r) - (held_start - held_start_r))
 print hold_droop_mv
 .endc

@@ -39,6 +39,8 @@ xcomparator vdda 0 inp inn ck outp outn vbp
 * latch trip of the free core, inputs balanced
 * The step stays at 20 ns, well under the regeneration time constant, so the latch regenerates.
 save vdda inn ck outp outn xcomparator.p xcomparator.q
+setplot const
+let trip_time = 0
 tran 10n 40u 0 20n
 let supply = vdda[0]
 let balanced = v(inn)[0]
@@ -54,6 +56,9 @@ set balanced = $&balanced
 set edge = $&edge
 set trip = $&trip
 set stop = $&stop
+* The trip time is kept as a vector, because $& would round it to six digits. Each later
+* run reads at it between the two points either side.
+let const.trip_time = trip
 
 * Integration gain to P - Q at the trip, with the outputs clamped to vss. In the free core
 * the latch already steers P and Q at the trip, and its gain must not count as integration.
@@ -62,8 +67,11 @@ alter gclampn gain = 1m
 tran 10n $stop 0 20n
 let difference = v(xcomparator.p) - v(xcomparator.q)
 let common = (v(xcomparator.p) + v(xcomparator.q))/2
-meas tran difference_trip find difference at=$trip
-meas tran common_trip find common at=$trip
+let after = floor(mean(time lt trip_time)*length(time) + 0.5)
+let before = after - 1
+let share = (trip_time - time[before])/(time[after] - time[before])
+let difference_trip = difference[before] + share*(difference[after] - difference[before])
+let common_trip = common[before] + share*(common[after] - common[before])
 set difference_trip = $&difference_trip
 set level = $&common_trip
 
@@ -71,7 +79,10 @@ let stepped = $balanced + 5m
 alter vinp dc = $&stepped
 tran 10n $stop 0 20n
 let difference = v(xcomparator.p) - v(xcomparator.q)
-meas tran difference_step find difference at=$trip
+let after = floor(mean(time lt trip_time)*length(time) + 0.5)
+let before = after - 1
+let share = (trip_time - time[before])/(time[after] - time[before])
+let difference_step = difference[before] + share*(difference[after] - difference[before])
 set difference_step = $&difference_step
 
 * integration phase, with P and Q held halfway to the trip and the outputs clamped

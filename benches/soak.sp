@@ -33,13 +33,14 @@ set num_threads=1
 save v(vdda) v(vddd) v(resetsource) v(insource) v(refsource) v(dsample) v(dck) v(code7) v(code6)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(doneout) v(caldoneout)
 + v(xadc.outp) v(xadc.outn)
-+ v(clockpin) v(clkd) v(cmp) v(xadc.xlatch.dp) v(xadc.xlatch.dn)
++ v(xadc.clkb) v(clkd) v(cmp) v(xadc.xlatch.dp) v(xadc.xlatch.dn)
 + v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8)
 + v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15)
 tran 1u $&stop 0 100n
 
 let conversions = 10
 .include adc_reads.control
+.include decision_reads.control
 .endc
 
 .end

@@ -65,15 +65,16 @@ let cal_edges = (cal_end - first_edge) / cycle + 1
 let cal_cycles = (cal_end - release) / cycle
 let first_fire_cycles = (first_fire - first_edge) / cycle + 1
 
-let after = cal_end + 10u
-meas tran t6 find v(trim6_v) at=$&after
-meas tran t5 find v(trim5_v) at=$&after
-meas tran t4 find v(trim4_v) at=$&after
-meas tran t3 find v(trim3_v) at=$&after
-meas tran t2 find v(trim2_v) at=$&after
-meas tran t1 find v(trim1_v) at=$&after
-meas tran t0 find v(trim0_v) at=$&after
-meas tran tq find v(trim_q_v) at=$&after
+* trims at the first point 10 us after calibration ends
+let after = floor(mean(time lt cal_end + 10u)*length(time) + 0.5)
+let t6 = v(trim6_v)[after]
+let t5 = v(trim5_v)[after]
+let t4 = v(trim4_v)[after]
+let t3 = v(trim3_v)[after]
+let t2 = v(trim2_v)[after]
+let t1 = v(trim1_v)[after]
+let t0 = v(trim0_v)[after]
+let tq = v(trim_q_v)[after]
 let trim_code = (64*t6 + 32*t5 + 16*t4 + 8*t3 + 4*t2 + 2*t1 + t0) / 1.2
 let trim_quarter = tq / 1.2
 
