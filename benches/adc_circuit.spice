@@ -25,14 +25,18 @@ acontroller [clk rst_n decision] [ sample in8 in4 in2 in1 int a8 a4 a2 a1 at b8 
 
 * controller outputs to the analog top, as its output cells on vddd drive them
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100n t_fall=100n
-aoutputs [ sample ck pca pcb in8 a8 b8 z8 in4 a4 b4 z4 in2 a2 b2 z2 in1 a1 b1 z1 int at zt
+aoutputs [ sample pca pcb in8 a8 b8 z8 in4 a4 b4 z4 in2 a2 b2 z2 in1 a1 b1 z1 int at zt
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq ]
-+ [ dsample dck dpca dpcb din8 da8 db8 dz8 din4 da4 db4 dz4 din2 da2 db2 dz2 din1 da1 db1 dz1
++ [ dsample dpca dpcb din8 da8 db8 dz8 din4 da4 db4 dz4 din2 da2 db2 dz2 din1 da1 db1 dz1
 + dint dat dzt dsa0 dsa1 dsa2 dsa3 dsa4 dsa5 dsa6 dsa7 dsa8 dsa9 dsa10 dsa11 dsa12 dsa13
 + dsa14 dsa15 dsb0 dsb1 dsb2 dsb3 dsb4 dsb5 dsb6 dsb7 dsb8 dsb9 dsb10 dsb11 dsb12 dsb13
 + dsb14 dsb15 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtrimq ] to_analog
+
+* ck drives the strobe gate, a kit and2, and a kit gate on a slow ramp can stop the transient
+.model to_strobe dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
+astrobe [ ck ] [ dck ] to_strobe
 
 * outputs to read
 aread [ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cal_done ]

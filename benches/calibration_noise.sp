@@ -3,11 +3,11 @@ comparator calibration by the controller's majority votes with seeded comparator
 
 * one comparison from reset, as in the offset bench
 .param edge=10n
+.param clock_edge=2n
 .param track=0.2u
 .param open=2.2u
 .param fire=3u
-.param settle=25u
-.csparam strobe={fire + settle}
+.param settle=31.2u
 .csparam stop={fire + settle + 0.2u}
 .csparam maxstep=50n
 
@@ -30,11 +30,13 @@ vref vrefsource 0 {vref}
 rref vrefsource vref 200
 
 vsample sampledrive 0 pwl(0 0 {track} 0 {track + edge} {vdd} {open} {vdd} {open + edge} 0)
-vclock clockdrive 0 pwl(0 0 {fire} 0 {fire + edge} {vdd})
-vstrobe strobedrive 0 pwl(0 0 {fire + settle} 0 {fire + settle + 100n} {vdd})
+vclock clockdrive 0 pwl(0 0 {fire} 0 {fire + clock_edge} {vdd})
+vstrobe strobedrive 0 pwl(0 0 {fire + settle} 0 {fire + settle + clock_edge} {vdd})
+rclock strobedrive clockslow 1k
+cclock clockslow 0 100f
 xdrive_sample sample sampledrive vddd 0 sg13g2_buf_1
 xdrive_ck ck clockdrive vddd 0 sg13g2_buf_1
-xdrive_clk clk strobedrive vddd 0 sg13g2_buf_1
+xdrive_clk clk clockslow vddd 0 sg13g2_buf_1
 
 * trim bits at logic levels, changed between transients
 vtrim6 trim6 0 {vdd}
@@ -85,21 +87,24 @@ bnoise_xr inn xr v = v(noise_on)*sqrt(boltzmann*(temper + 273.15)/hold_xr)*v(dra
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp inn ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
-xlatch vdda vddd 0 outp outn clk ck cmp decision_latch
-* the controller's clock edge, 3.5 ns after CLK crosses half the supply, earlier than the
-* clock delay of the analog top gives it at any corner (4.8 ns at ff_hot)
-vread clkd 0 pwl(0 0 {fire + settle + 53.5n} 0 {fire + settle + 54.5n} {vdd})
+xlatch vdda vddd 0 outp outn clkb ck cmp decision_latch
 xreceiver decision cmp vddd 0 sg13g2_buf_1
+
+* the analog top's clock buffer and clock delay, last, as in the offset bench
+xclock clkb clk vddd 0 sg13g2_buf_1
+xdelay clkb clkd vddd 0 clock_delay
 
 .ic v(x)={vref/2} v(xr)={vref/2} v(cmp)=0
 
 .control
 option noinit
-save outp outn cmp clkd xlatch.dp xlatch.dn
+save ck outp outn clkb clkd cmp xlatch.dp xlatch.dn
 setplot const
 let skip = sgauss(vector(skipped))
 let high = @vdda[dc]
 let unsettled_reads = 0
+let core_unsettled = 0
+let latch_unsettled = 0
 let decided = 0
 let split_votes = 0
 let window = 16m
@@ -182,5 +187,7 @@ if usable
   echo "residual_mv = $&residual_mv"
 end
 echo "unsettled_reads = $&unsettled_reads"
+echo "core_unsettled = $&core_unsettled"
+echo "latch_unsettled = $&latch_unsettled"
 .endc
 .end

@@ -3,6 +3,7 @@ hold nodes through a conversion with the comparator firing
 
 .param period=62.5u
 .param edge=100n
+.param clock_edge=2n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -19,7 +20,8 @@ vb b 0 0.1
 * Track starts with a rising edge, which the gate booster needs.
 * The plates sit on A for cycles 3 and 4, on VIN for 5, on B for 6 to 8 and on VIN from 9 on.
 * The comparator fires in the second half of every cycle from 3 on, and CK rises and falls
-* 250 ns after CLK starts to fall and rise, as from the controller.
+* 250 ns after CLK starts to fall and rise, as from the controller. Both clocks have edges of
+* a few ns, because a kit buffer of the decision path on a 100 ns ramp can stop the transient.
 vsample dsample 0 pwl(0 0 5u 0 {5u + edge} {vdd} {2*period} {vdd} {2*period + edge} 0)
 vplate_in din 0 pwl(0 {vdd} {3*period} {vdd} {3*period + edge} 0
 + {5*period} 0 {5*period + edge} {vdd} {6*period} {vdd} {6*period + edge} 0
@@ -28,8 +30,8 @@ vplate_a da 0 pwl(0 0 {3*period + edge} 0 {3*period + 2*edge} {vdd}
 + {5*period - edge} {vdd} {5*period} 0)
 vplate_b db 0 pwl(0 0 {6*period + edge} 0 {6*period + 2*edge} {vdd}
 + {9*period - edge} {vdd} {9*period} 0)
-vclock dck 0 pulse(0 {vdd} {3.5*period + 250n} {edge} {edge} {period/2 - edge} {period})
-vstrobe dclk 0 pulse(0 {vdd} {period} {edge} {edge} {period/2 - edge} {period})
+vclock dck 0 pulse(0 {vdd} {3.5*period + 250n} {clock_edge} {clock_edge} {period/2 - clock_edge} {period})
+vstrobe dclk 0 pulse(0 {vdd} {period} {clock_edge} {clock_edge} {period/2 - clock_edge} {period})
 
 xdrive_sample sample dsample vddd 0 sg13g2_buf_1
 xdrive_ck ck dck vddd 0 sg13g2_buf_1

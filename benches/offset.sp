@@ -2,12 +2,15 @@ comparator offset before and after the trim search
 .include ../cells/jurel_gauge.spice
 
 * one comparison from reset
+* CK crosses half the supply 31.2 us before the strobe, as in the analog top. The controller
+* fires the core through its bridge on a falling edge of CLKD, and the latch is strobed on
+* the next rising edge of CLK, a half period less the clock delay and CK's own edge later.
 .param edge=10n
+.param clock_edge=2n
 .param track=0.2u
 .param open=2.2u
 .param fire=3u
-.param settle=25u
-.csparam strobe={fire + settle}
+.param settle=31.2u
 .csparam stop={fire + settle + 0.2u}
 
 * The core's latch regenerates in tens of ns, so the step is held to this through the whole
@@ -22,12 +25,16 @@ rref vrefsource vref 200
 
 * track from a rising edge, which the gate booster needs, then open and fire
 vsample sampledrive 0 pwl(0 0 {track} 0 {track + edge} {vdd} {open} {vdd} {open + edge} 0)
-vclock clockdrive 0 pwl(0 0 {fire} 0 {fire + edge} {vdd})
-* CLK rises after the evaluation, with the 100 ns edge of the controller's bridges
-vstrobe strobedrive 0 pwl(0 0 {fire + settle} 0 {fire + settle + 100n} {vdd})
+vclock clockdrive 0 pwl(0 0 {fire} 0 {fire + clock_edge} {vdd})
+* CLK through the rc and kit buffer of the adc bench's clock input
+* Every kit cell of the decision path sees an edge of a few ns, because a kit buffer on a
+* 100 ns ramp stopped the transient at ss_cold.
+vstrobe strobedrive 0 pwl(0 0 {fire + settle} 0 {fire + settle + clock_edge} {vdd})
+rclock strobedrive clockslow 1k
+cclock clockslow 0 100f
 xdrive_sample sample sampledrive vddd 0 sg13g2_buf_1
 xdrive_ck ck clockdrive vddd 0 sg13g2_buf_1
-xdrive_clk clk strobedrive vddd 0 sg13g2_buf_1
+xdrive_clk clk clockslow vddd 0 sg13g2_buf_1
 
 * trim bits at logic levels, changed between transients
 vtrim6 trim6 0 {vdd}
@@ -67,11 +74,14 @@ voffset inp x 0
 xbias vdda 0 vbp bias_cell
 xcomparator vdda 0 inp xr ck outp outn vbp
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimq comparator_core
-xlatch vdda vddd 0 outp outn clk ck cmp decision_latch
-* the controller's clock edge, 3.5 ns after CLK crosses half the supply, earlier than the
-* clock delay of the analog top gives it at any corner (4.8 ns at ff_hot)
-vread clkd 0 pwl(0 0 {fire + settle + 53.5n} 0 {fire + settle + 54.5n} {vdd})
+xlatch vdda vddd 0 outp outn clkb ck cmp decision_latch
 xreceiver decision cmp vddd 0 sg13g2_buf_1
+
+* the analog top's clock buffer and clock delay, whose CLKD is the controller's read edge
+* They come last, because mismatch draws follow the instance order and a cell placed
+* before the blocks under test would give those blocks new draws.
+xclock clkb clk vddd 0 sg13g2_buf_1
+xdelay clkb clkd vddd 0 clock_delay
 
 * operating point with the switches open and x and xr held at vcm
 * With SAMPLE high the booster's pump and gate float at the operating point, which failed
@@ -81,16 +91,22 @@ xreceiver decision cmp vddd 0 sg13g2_buf_1
 
 .control
 option noinit
-save outp outn cmp clkd xlatch.dp xlatch.dn
+save ck outp outn clkb clkd cmp xlatch.dp xlatch.dn
 setplot const
 let high = @vdda[dc]
 let unsettled_reads = 0
+let core_unsettled = 0
+let latch_unsettled = 0
 let decided = 0
+let comparisons = 0
+let read_margin = 0
+let slowest_decision = 0
 
 * Every phase below runs one transient a comparison (comparison.control) and reads it at
 * its end.
 * The offset before trim is bisected over 128 mV to 1 mV and the residual over 16 mV to
 * 62.5 uV. A residual at the window's edge is printed as the edge, which fails the row.
+* The core's decision time is then taken 1 mV to each side of the residual threshold.
 let phase = 0
 let lower = -64m
 let upper = 64m
@@ -99,13 +115,33 @@ let step = 0
 let bit = 6
 let trim = vector(7)*0
 let trim[6] = 1
-while phase lt 3
+while phase lt 5
   let middle = (lower + upper)/2
   if phase eq 1
     let middle = 0
   end
+  if phase eq 3
+    let middle = threshold + 1m
+  end
+  if phase eq 4
+    let middle = threshold - 1m
+  end
   alter voffset dc = $&middle
 .include comparison.control
+
+  * read margin of every comparison, decision time of the last two
+  if comparisons eq 0 or margin lt read_margin
+    let const.read_margin = margin
+  end
+  let const.comparisons = comparisons + 1
+  if phase ge 3
+    if not apart
+      echo "note: the core's outputs never stood half the supply apart, so the decision time is the run's length after CK"
+    end
+    if decision_time gt slowest_decision
+      let const.slowest_decision = decision_time
+    end
+  end
   setplot const
   destroy all
 
@@ -131,32 +167,42 @@ while phase lt 3
 
   * bisection at the reset code with the quarter leg off, then for the residual with it on
   else
-    if decided
-      let upper = middle
+    if phase ge 3
+      let phase = phase + 1
     else
-      let lower = middle
-    end
-    let step = step + 1
-    if step eq steps
-      if phase eq 0
-        let offset_before_mv = -1e3*(lower + upper)/2
-        let phase = 1
+      if decided
+        let upper = middle
       else
-        let residual_mv = 1e3*abs(lower + upper)/2
-        if residual_mv gt 7.9
-          echo "note: the residual reached the 8 mV edge of its window"
-          let residual_mv = 8
+        let lower = middle
+      end
+      let step = step + 1
+      if step eq steps
+        if phase eq 0
+          let offset_before_mv = -1e3*(lower + upper)/2
+          let phase = 1
+        else
+          let threshold = (lower + upper)/2
+          let residual_mv = 1e3*abs(threshold)
+          if residual_mv gt 7.9
+            echo "note: the residual reached the 8 mV edge of its window"
+            let residual_mv = 8
+          end
+          let phase = 3
         end
-        let phase = 3
       end
     end
   end
 end
 
 let trim_code = 64*trim[6] + 32*trim[5] + 16*trim[4] + 8*trim[3] + 4*trim[2] + 2*trim[1] + trim[0]
+let decision_time_us = 1e6*slowest_decision
 echo "offset_before_mv = $&offset_before_mv"
 echo "trim_code = $&trim_code"
 echo "residual_mv = $&residual_mv"
 echo "unsettled_reads = $&unsettled_reads"
+echo "core_unsettled = $&core_unsettled"
+echo "latch_unsettled = $&latch_unsettled"
+echo "read_margin = $&read_margin"
+echo "decision_time_us = $&decision_time_us"
 .endc
 .end

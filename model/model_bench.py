@@ -168,6 +168,8 @@ THRESHOLD = """setplot const
 let high = @vdda[dc]
 let decided = 0
 let unsettled_reads = 0
+let core_unsettled = 0
+let latch_unsettled = 0
 {codes}
 echo "unsettled_reads = $&unsettled_reads"
 """

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -84,3 +85,16 @@ def test_code_difference_needs_every_conversion():
 def test_whole_adc_run_is_shortened_to_the_five_rising_conversions():
     assert model_bench.ADC_STOP in model_bench.bench_text("adc.sp")
     assert model_bench.ADC_CONVERSIONS in model_bench.bench_control("adc.sp")
+
+
+def test_threshold_runs_start_every_count_that_a_comparison_keeps():
+    kept = set(re.findall(r"const\.(\w+)", model_bench.COMPARISON))
+    control = model_bench.threshold_control((model_bench.RESET_CODE,))
+    assert kept
+    for name in kept:
+        assert re.search(rf"^let {name} = ", control, re.M), name
+
+
+def test_droop_run_finds_the_core_clock_of_the_offset_bench():
+    circuit = model_bench.bench_text("offset.sp")
+    assert len(re.findall(r"^vclock clockdrive 0 ", circuit, re.M)) == 1
