@@ -159,8 +159,8 @@ if abs(ratio) gt 42.5 or abs(ratio) lt 1
   echo "error: gm/I of $&ratio /V"
   let usable = 0
 end
-* P alone carries its 12 fF integration capacitor, 0.9 times at bcs
-if capacitance_ff lt 10.8
+* P alone carries its 2.2 fF integration capacitor, 0.9 times at bcs
+if capacitance_ff lt 2
   echo "error: $&capacitance_ff fF on P"
   let usable = 0
 end

@@ -20,12 +20,15 @@ XMT TAIL VBP VDDA VDDA sg13_lv_pmos w=40.8u l=8u ng=68
 XMIP P INP TAIL TAIL sg13_hv_pmos w=10u l=0.5u ng=2
 XMIN Q INN TAIL TAIL sg13_hv_pmos w=10u l=0.5u ng=2
 
-* integration capacitors, about 12 fF each
-* The drawn legs add about 70 fF of wiring to each node, so the explicit part is small. At
-* 24 fF each the winning output reached only 0.64 V of 1.32 V at the strobe at ff, 70 C with
-* slow passives, where the bias is least. Noise at ss_cold rose from 0.66 to 0.69 mV.
-XCP P VSS cap_cmim w=2.8u l=2.8u
-XCQ Q VSS cap_cmim w=2.8u l=2.8u
+* integration capacitors, about 2 fF each, near the kit's smallest cap_cmim
+* The drawn legs add about 70 fF of wiring to each node, so the node holds about 120 fF in all
+* and the explicit part only tops it up. At 24 fF each the winning output reached only 0.64 V
+* of 1.32 V at the strobe at ff, 70 C with slow passives, where the bias is least, and at
+* 12 fF the core still took up to 15.7 us there to set its outputs half the supply apart at
+* 1 mV of overdrive, more than half of the 31.2 us from CK to the strobe. The core's noise
+* estimate at ss_cold went from 0.66 mV at 24 fF to 0.73 mV here.
+XCP P VSS cap_cmim w=1.2u l=1.2u
+XCQ Q VSS cap_cmim w=1.2u l=1.2u
 
 * latch
 XMLP OUTN OUTP P VDDA sg13_lv_pmos w=0.5u l=0.2u

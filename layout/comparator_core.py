@@ -221,8 +221,10 @@ def draw_side(cell):
     via(cell, x_clock, -16.37, 2, 3, pads=())
 
     # integration capacitor, top plate on the bus
-    Device(cell, "cmim", -30.0, -8.8, w=2.8, l=2.8)
-    box(cell, "topmetal1", -29.0, -7.0, -27.34, -1.68)
+    Device(cell, "cmim", -28.9, -7.6, w=1.2, l=1.2)
+    box(cell, "topmetal1", -29.0, -7.63, -27.34, -1.68)
+    # bottom plate out to the vss via stack
+    box(cell, "metal5", -30.6, -8.3, -29.3, -7.3)
     square(cell, "topvia1", -28.0, BUS, 0.42)
     square(cell, "metal5", -28.0, BUS, 0.62)
     square(cell, "via4", -28.0, BUS, 0.19)
