@@ -62,3 +62,12 @@ def test_missing_clkd_edge_is_never_settled(tmp_path):
     assert found["read_margin"] == 0
     # signoff voids a run in which a measure used again found nothing
     assert re.search(r"(?m)^\s*meas tran delay .* failed!", output)
+
+
+def test_least_margin_is_kept_in_either_order(tmp_path):
+    # the first read has 20 ns over 10 ns; a faster second read must not replace it
+    found, _ = run(tmp_path, resolution="5n")
+    assert found["unsettled_reads"] == 0
+    assert found["read_margin"] == pytest.approx(2)
+    assert found["read_resolution_ns"] == pytest.approx(10)
+    assert found["read_delay_ns"] == pytest.approx(20)
