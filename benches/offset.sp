@@ -15,7 +15,8 @@ comparator offset before and after the trim search
 
 * The core's latch regenerates in tens of ns, so the step is held to this through the whole
 * transient. Longer steps damp the regeneration near balance. Halved, it moved neither the
-* offset before trim nor the residual at tt and ss_cold, at 1 mV and 62.5 uV resolution.
+* offset before trim, the trim code nor the residual of samples 1 and 2 at tt and ss_cold,
+* at 1 mV and 62.5 uV resolution, and the read margin and decision time by under 0.1%.
 .csparam maxstep=100n
 
 vdda vdda 0 {vdd}
@@ -104,13 +105,16 @@ let slowest_decision = 0
 
 * Every phase below runs one transient a comparison (comparison.control) and reads it at
 * its end.
-* The offset before trim is bisected over 128 mV to 1 mV and the residual over 16 mV to
-* 62.5 uV. A residual at the window's edge is printed as the edge, which fails the row.
+* The offset before trim is bisected over 64 mV to 1 mV and the residual over 4 mV to
+* 62.5 uV. Both windows keep the grids of the wider ones that they replaced (128 mV and
+* 16 mV), so every value inside them reads the same with fewer comparisons, and the
+* residual's window still reaches past the 1.9 mV limit. A residual at the window's edge is
+* printed as the edge, which fails the row; an offset before trim at its edge is noted.
 * The core's decision time is then taken 1 mV to each side of the residual threshold.
 let phase = 0
-let lower = -64m
-let upper = 64m
-let steps = 7
+let lower = -32m
+let upper = 32m
+let steps = 6
 let step = 0
 let bit = 6
 let trim = vector(7)*0
@@ -158,9 +162,9 @@ while phase lt 5
       alter vtrim$&bit dc = $&high
     else
       alter vtrimq dc = $&high
-      let lower = -8m
-      let upper = 8m
-      let steps = 8
+      let lower = -2m
+      let upper = 2m
+      let steps = 6
       let step = 0
       let phase = 2
     end
@@ -179,13 +183,16 @@ while phase lt 5
       if step eq steps
         if phase eq 0
           let offset_before_mv = -1e3*(lower + upper)/2
+          if abs(offset_before_mv) gt 31
+            echo "note: the offset before trim reached the 32 mV edge of its window"
+          end
           let phase = 1
         else
           let threshold = (lower + upper)/2
           let residual_mv = 1e3*abs(threshold)
-          if residual_mv gt 7.9
-            echo "note: the residual reached the 8 mV edge of its window"
-            let residual_mv = 8
+          if residual_mv gt 1.95
+            echo "note: the residual reached the 2 mV edge of its window"
+            let residual_mv = 2
           end
           let phase = 3
         end

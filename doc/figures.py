@@ -153,7 +153,7 @@ def read_offset(path):
             raise InputError(f"{shown(path)}: {name} = {found[0]}")
     if figures["residual_mv"] < 0.0:
         raise InputError(f"{shown(path)}: negative residual_mv {figures['residual_mv']}")
-    figures["at_edge"] = "reached the 8 mV edge" in text
+    figures["at_edge"] = re.search(r"the residual reached the [0-9.]+ mV edge", text) is not None
     return figures
 
 
@@ -393,7 +393,7 @@ def offset_notes(corners):
     for corner, runs in corners.items():
         notes += outliers(f"{corner} offset (mV)", [(run["sample"], run["offset_before_mv"]) for run in runs])
         notes += outliers(f"{corner} residual (mV)", [(run["sample"], run["residual_mv"]) for run in runs])
-        notes += [f"{corner} sample {run['sample']}: residual at the 8 mV window edge" for run in runs
+        notes += [f"{corner} sample {run['sample']}: residual at its window's edge" for run in runs
                   if run["at_edge"]]
         worst = max(runs, key=lambda run: run["residual_mv"])
         notes.append(f"{corner} largest residual {worst['residual_mv']:g} mV in sample {worst['sample']}")

@@ -139,3 +139,14 @@ def test_bad_input_draws_nothing(tmp_path, capsys, arguments):
     assert figures.main([*arguments, "--out", str(tmp_path)]) == 1
     assert "figures: " in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("note, at_edge", [
+    ("note: the residual reached the 2 mV edge of its window", True),
+    ("note: the residual reached the 8 mV edge of its window", True),
+    ("note: the offset before trim reached the 32 mV edge of its window", False),
+])
+def test_residual_edge_of_either_window(tmp_path, note, at_edge):
+    log = tmp_path / "run.log"
+    log.write_text(f"{note}\noffset_before_mv = 1.5\ntrim_code = 60\nresidual_mv = 2\n")
+    assert figures.read_offset(log)["at_edge"] == at_edge
