@@ -9,12 +9,13 @@ comparator calibration by the controller's majority votes with seeded comparator
 .param fire=3u
 .param settle=31.2u
 .csparam stop={fire + settle + 0.2u}
-.csparam maxstep=50n
+* the offset bench's step, whose halving check holds for the same comparison
+.csparam maxstep=100n
 
 * noise sizes
 * comparator_noise is vn_rms_mv of the noise bench at tt on the extracted core. hold_x and
 * hold_xr are the 16 cap_cmim units of 1.8u by 1.8u and the 6 fF wire load on each hold node.
-.param comparator_noise=0.469m
+.param comparator_noise=0.545m
 .param hold_x=88.4f
 .param hold_xr=88.4f
 .param boltzmann=1.380649e-23

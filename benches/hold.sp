@@ -2,7 +2,7 @@ hold nodes through a conversion with the comparator firing
 .include ../cells/jurel_gauge.spice
 
 .param period=62.5u
-.param edge=100n
+.param edge=5n
 .param clock_edge=2n
 
 vdda vdda 0 {vdd}
@@ -20,8 +20,10 @@ vb b 0 0.1
 * Track starts with a rising edge, which the gate booster needs.
 * The plates sit on A for cycles 3 and 4, on VIN for 5, on B for 6 to 8 and on VIN from 9 on.
 * The comparator fires in the second half of every cycle from 3 on, and CK rises and falls
-* 250 ns after CLK starts to fall and rise, as from the controller. Both clocks have edges of
-* a few ns, because a kit buffer of the decision path on a 100 ns ramp can stop the transient.
+* 250 ns after CLK starts to fall and rise, as from the controller. Every drive into a kit
+* buffer has an edge of a few ns, because a kit buffer on a 100 ns ramp can stop the
+* transient: with 100 ns plate and sample edges the run at tt stopped where the plates
+* moved and CK fell together.
 vsample dsample 0 pwl(0 0 5u 0 {5u + edge} {vdd} {2*period} {vdd} {2*period + edge} 0)
 vplate_in din 0 pwl(0 {vdd} {3*period} {vdd} {3*period + edge} 0
 + {5*period} 0 {5*period + edge} {vdd} {6*period} {vdd} {6*period + edge} 0

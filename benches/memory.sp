@@ -9,7 +9,9 @@ comparator memory across consecutive comparisons near the threshold
 .param fire=3u
 .param settle=31.2u
 .csparam stop={fire + settle + 0.2u}
-.csparam maxstep=50n
+* the offset bench's step: halved, it left the threshold (0.515625 mV), the disagreements (0)
+* and the decision charge (0.01977 pC) at tt as they were
+.csparam maxstep=100n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -88,10 +90,13 @@ let charge_1 = 0
 let charge_0 = 0
 
 * threshold by bisection, one transient a comparison, read at its end
-let lower = -64m
-let upper = 64m
+* Without mismatch the reset code leaves the threshold well inside 8 mV at every corner, so
+* the window is 16 mV and nine steps keep the 31.25 uV grid of the 128 mV window that it
+* replaced. A threshold at the window's edge is noted.
+let lower = -8m
+let upper = 8m
 let step = 0
-while step lt 12
+while step lt 9
   let middle = (lower + upper)/2
   alter voffset dc = $&middle
 .include comparison.control
@@ -107,6 +112,9 @@ while step lt 12
 end
 let threshold = (lower + upper)/2
 let threshold_mv = 1e3*threshold
+if abs(threshold_mv) gt 7.9
+  echo "note: the threshold reached the 8 mV edge of its window"
+end
 
 * calibration timing: CLK at 16 kHz, one cycle with SAMPLE high, then one with the switches
 * open and CK high in its second half, ten times
