@@ -1,4 +1,4 @@
-comparator offset before and after the trim search
+comparator offset after the trim search
 .include ../cells/jurel_gauge.spice
 
 * one comparison from reset
@@ -104,16 +104,17 @@ let read_margin = 0
 let slowest_decision = 0
 
 * Every phase below runs one transient a comparison (comparison.control) and reads it at
-* its end.
-* The offset before trim is bisected over 64 mV to 1 mV and the residual over 4 mV to
-* 62.5 uV. Both windows keep the grids of the wider ones that they replaced (128 mV and
-* 16 mV), so every value inside them reads the same with fewer comparisons, and the
-* residual's window still reaches past the 1.9 mV limit. A residual at the window's edge is
-* printed as the edge, which fails the row; an offset before trim at its edge is noted.
-* The core's decision time is then taken 1 mV to each side of the residual threshold.
-let phase = 0
-let lower = -32m
-let upper = 32m
+* its end: the controller's trim search from the reset code, then the residual bisected
+* over 4 mV to 62.5 uV, then the core's decision time 1 mV to each side of the residual
+* threshold. The residual's window keeps the grid of the 16 mV one that it replaced, so
+* every value inside it reads the same, and it reaches past the 1.9 mV limit. A residual at
+* the window's edge is printed as the edge, which fails the row.
+* The offset before trim is not bisected here: six more comparisons in each of the 120 runs
+* would take CI past its 90 minutes. The model bench's threshold runs give it for each
+* mismatch sample (make model-linearity).
+let phase = 1
+let lower = -2m
+let upper = 2m
 let steps = 6
 let step = 0
 let bit = 6
@@ -162,14 +163,11 @@ while phase lt 5
       alter vtrim$&bit dc = $&high
     else
       alter vtrimq dc = $&high
-      let lower = -2m
-      let upper = 2m
-      let steps = 6
       let step = 0
       let phase = 2
     end
 
-  * bisection at the reset code with the quarter leg off, then for the residual with it on
+  * bisection of the residual with the quarter leg on, then the two decision-time comparisons
   else
     if phase ge 3
       let phase = phase + 1
@@ -181,21 +179,13 @@ while phase lt 5
       end
       let step = step + 1
       if step eq steps
-        if phase eq 0
-          let offset_before_mv = -1e3*(lower + upper)/2
-          if abs(offset_before_mv) gt 31
-            echo "note: the offset before trim reached the 32 mV edge of its window"
-          end
-          let phase = 1
-        else
-          let threshold = (lower + upper)/2
-          let residual_mv = 1e3*abs(threshold)
-          if residual_mv gt 1.95
-            echo "note: the residual reached the 2 mV edge of its window"
-            let residual_mv = 2
-          end
-          let phase = 3
+        let threshold = (lower + upper)/2
+        let residual_mv = 1e3*abs(threshold)
+        if residual_mv gt 1.95
+          echo "note: the residual reached the 2 mV edge of its window"
+          let residual_mv = 2
         end
+        let phase = 3
       end
     end
   end
@@ -203,7 +193,6 @@ end
 
 let trim_code = 64*trim[6] + 32*trim[5] + 16*trim[4] + 8*trim[3] + 4*trim[2] + 2*trim[1] + trim[0]
 let decision_time_us = 1e6*slowest_decision
-echo "offset_before_mv = $&offset_before_mv"
 echo "trim_code = $&trim_code"
 echo "residual_mv = $&residual_mv"
 echo "unsettled_reads = $&unsettled_reads"

@@ -141,7 +141,7 @@ def read_offset(path):
     if re.search(r"^error|timestep too small", text, re.I | re.M):
         raise FailedRun(f"{shown(path)}: the run reports an ngspice error")
     figures = {}
-    for name in ("offset_before_mv", "residual_mv"):
+    for name in ("trim_code", "residual_mv"):
         found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
         if len(found) != 1:
             raise InputError(f"{shown(path)}: {len(found)} {name} lines, expected one")
@@ -266,14 +266,16 @@ def draw_offset_histogram(plt, corners, limit, path):
     names = list(corners)
     labels = [f"{corner} ({len(corners[corner])})" for corner in names]
 
-    # the bench bisects the offset to 1 mV and the residual to 62.5 uV, so the bins follow those steps
-    offsets = [[run["offset_before_mv"] for run in corners[corner]] for corner in names]
-    low = math.floor(min(map(min, offsets)))
-    high = math.ceil(max(map(max, offsets)))
-    before.hist(offsets, bins=range(low, high + 1), histtype="barstacked", label=labels)
-    before.set_xlabel("Offset before trim (mV)")
+    # trim codes found by the search from the reset code 64; the residual is bisected to 62.5 uV,
+    # so its bins follow that step
+    codes = [[run["trim_code"] for run in corners[corner]] for corner in names]
+    low = math.floor(min(map(min, codes)))
+    high = math.ceil(max(map(max, codes)))
+    before.hist(codes, bins=range(low, high + 2), histtype="barstacked", label=labels)
+    before.axvline(64, color="k", linestyle=":", linewidth=0.8)
+    before.set_xlabel("Trim code found (reset code 64)")
     before.set_ylabel("Samples")
-    before.set_title("Before trim")
+    before.set_title("Trim")
     before.legend(loc="upper left", fontsize=8)
     before.yaxis.set_major_locator(MaxNLocator(integer=True))
 
@@ -391,7 +393,7 @@ def model_notes(samples):
 def offset_notes(corners):
     notes = []
     for corner, runs in corners.items():
-        notes += outliers(f"{corner} offset (mV)", [(run["sample"], run["offset_before_mv"]) for run in runs])
+        notes += outliers(f"{corner} trim code", [(run["sample"], run["trim_code"]) for run in runs])
         notes += outliers(f"{corner} residual (mV)", [(run["sample"], run["residual_mv"]) for run in runs])
         notes += [f"{corner} sample {run['sample']}: residual at its window's edge" for run in runs
                   if run["at_edge"]]

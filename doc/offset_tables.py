@@ -2,8 +2,8 @@
 """Datasheet tables of the offset bench's mismatch runs and the whole-ADC runs' reads.
 
 Reads the run folders that signoff leaves (spec/offset/CORNER_sample_N/run.log and
-spec/adc/CORNER/run.log) and prints two Markdown tables: the offset of every sample before
-and after trim with its trim code, and the decision timing of each corner. The datasheet's
+spec/adc/CORNER/run.log) and prints two Markdown tables: the trim code and the residual offset
+of every sample, and the decision timing of each corner. The datasheet's
 tables of those names are this script's output, pasted with the run that made them.
 """
 import argparse
@@ -15,8 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_wcs")
-OFFSET_FIGURES = ("offset_before_mv", "trim_code", "residual_mv", "unsettled_reads",
-                  "read_margin", "decision_time_us")
+OFFSET_FIGURES = ("trim_code", "residual_mv", "unsettled_reads", "read_margin", "decision_time_us")
 ADC_FIGURES = ("read_margin", "read_delay_ns", "read_resolution_ns", "unsettled_reads")
 
 
@@ -59,11 +58,11 @@ def adc_runs(folder):
 def cell(run):
     after = "at the window's edge" if run["at_edge"] else f"{run['residual_mv']:.2f}"
     star = " *" if run["unsettled_reads"] else ""
-    return [f"{run['offset_before_mv']:g}", f"{run['trim_code']:.0f}", after + star]
+    return [f"{run['trim_code']:.0f}", after + star]
 
 
 def offset_table(table):
-    header = ["Sample"] + [f"{corner} {part}" for corner in CORNERS for part in ("before", "trim", "after")]
+    header = ["Sample"] + [f"{corner} {part}" for corner in CORNERS for part in ("trim", "after")]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for index, run in enumerate(table[CORNERS[0]]):
         row = [str(run["sample"])]

@@ -62,7 +62,7 @@ def test_offsets_by_corner():
     corners, dropped = figures.offset_samples([OFFSET], 2)
     assert not dropped
     assert list(corners) == ["tt", "ss_cold", "ff_hot"]
-    assert [run["offset_before_mv"] for run in corners["tt"]] == [-6.5, 1.5]
+    assert [run["trim_code"] for run in corners["tt"]] == [73, 61]
     assert [run["residual_mv"] for run in corners["ss_cold"]] == [0.09375, 0.21875]
     assert [run["at_edge"] for run in corners["ff_hot"]] == [False, True]
 
@@ -74,8 +74,8 @@ def test_offsets_from_a_folder_a_corner(tmp_path):
     corners, _ = figures.offset_samples([tmp_path / corner for corner in figures.CORNERS], 2)
     together, _ = figures.offset_samples([OFFSET], 2)
     for corner in figures.CORNERS:
-        assert [run["offset_before_mv"] for run in corners[corner]] == \
-            [run["offset_before_mv"] for run in together[corner]]
+        assert [run["trim_code"] for run in corners[corner]] == \
+            [run["trim_code"] for run in together[corner]]
 
 
 def test_failed_run(tmp_path):
@@ -106,7 +106,7 @@ def test_missing_folder(tmp_path):
         figures.model_samples(tmp_path / "absent", 30)
 
 
-@pytest.mark.parametrize("sample, message", [(1, "0 residual_mv lines"), (2, "offset_before_mv = nan"),
+@pytest.mark.parametrize("sample, message", [(1, "0 residual_mv lines"), (2, "trim_code = nan"),
                                              (3, "ngspice error")])
 def test_garbled_offset(sample, message):
     with pytest.raises(figures.InputError, match=message):
@@ -148,5 +148,5 @@ def test_bad_input_draws_nothing(tmp_path, capsys, arguments):
 ])
 def test_residual_edge_of_either_window(tmp_path, note, at_edge):
     log = tmp_path / "run.log"
-    log.write_text(f"{note}\noffset_before_mv = 1.5\ntrim_code = 60\nresidual_mv = 2\n")
+    log.write_text(f"{note}\ntrim_code = 60\nresidual_mv = 2\n")
     assert figures.read_offset(log)["at_edge"] == at_edge

@@ -15,7 +15,7 @@ def write_offset(folder, corner, sample, margin, decision, unsettled=0, extra=""
     run = folder / "spec" / "offset" / f"{corner}_sample_{sample}"
     run.mkdir(parents=True)
     (run / "run.log").write_text(
-        f"{extra}offset_before_mv = -4.5\ntrim_code = 69\nresidual_mv = 0.15625\n"
+        f"{extra}trim_code = 69\nresidual_mv = 0.15625\n"
         f"unsettled_reads = {unsettled}\nread_margin = {margin}\ndecision_time_us = {decision}\n")
 
 
@@ -50,8 +50,8 @@ def test_unsettled_run_and_window_edge_are_marked(tmp_path):
     })
     lines = offset_tables.offset_table(offset_tables.offset_runs(folder, 2))
     sample1, sample2 = lines[2].split(" | "), lines[3].split(" | ")
-    assert sample2[6] == "0.16 *"
-    assert sample1[7:10] == ["-4.5", "69", "at the window's edge"]
+    assert sample2[4] == "0.16 *"
+    assert sample1[5:7] == ["69", "at the window's edge"]
 
 
 def test_missing_sample_fails(tmp_path):
