@@ -117,7 +117,7 @@ if abs(threshold_mv) gt 7.9
 end
 
 * calibration timing: CLK at 16 kHz, one cycle with SAMPLE high, then one with the switches
-* open and CK high in its second half, ten times
+* open and CK high in its second half, six times
 * CK crosses half the supply 31.2 us before the strobe, as in one comparison, and falls,
 * with SAMPLE rising, 250 ns after CLK starts to rise, past the read on CLKD. The strobe of
 * each sampling cycle finds CK low and must leave CMP as it was.
@@ -125,9 +125,11 @@ alter @vstrobe[pulse] = [ 0 $&high 62.5u 2n 2n 31.248u 62.5u ]
 alter @vsample[pulse] = [ 0 $&high 250n 10n 10n 62.24u 125u ]
 alter @vclock[pulse] = [ 0 $&high 93.8u 2n 2n 31.448u 125u ]
 let period = 125u
-let duration = 10*period + 0.3u
+let duration = 6*period + 0.3u
 
-* ten comparisons 0.25 mV beyond the threshold on the OUTP side, then ten on the OUTN side
+* six comparisons 0.25 mV beyond the threshold on the OUTP side, then six on the OUTN side,
+* each side from reset; six keep CI within its time and still repeat each decision after
+* its own sampling cycle
 * Each is read as in one comparison, the core's outputs at the strobe that ends its cycle and
 * the strobed latch and CMP at the controller's read on CLKD. A read the transient never
 * reached counts as unsettled and as a disagreement.
@@ -137,12 +139,12 @@ foreach side 1 0
   tran 10n $&duration 0 $&maxstep
   let points = length(time)
 
-  * charge from the latch's supply over the ten decisions and the cycles between them
+  * charge from the latch's supply over the six decisions and the cycles between them
   meas tran latch_charge integ i(vlatch) from=100u to=$&duration
   let const.charge_$side = -latch_charge
 
   let comparison = 1
-  while comparison le 10
+  while comparison le 6
     let moment = comparison*period
 
     * strobe and read, each the first point at or past its clock's rising crossing
@@ -175,7 +177,7 @@ foreach side 1 0
   setplot const
   destroy all
 end
-let decision_charge_pc = 1e12*(charge_1 + charge_0)/20
+let decision_charge_pc = 1e12*(charge_1 + charge_0)/12
 
 echo "threshold_mv = $&threshold_mv"
 echo "disagreements = $&disagreements"

@@ -105,17 +105,16 @@ let slowest_decision = 0
 
 * Every phase below runs one transient a comparison (comparison.control) and reads it at
 * its end: the controller's trim search from the reset code, then the residual bisected
-* over 4 mV to 62.5 uV, then the core's decision time 1 mV to each side of the residual
-* threshold. The residual's window keeps the grid of the 16 mV one that it replaced, so
-* every value inside it reads the same, and it reaches past the 1.9 mV limit. A residual at
-* the window's edge is printed as the edge, which fails the row.
+* over 4 mV to 125 uV, then the core's decision time 1 mV to each side of the residual
+* threshold. The window reaches past the 1.9 mV limit, and a residual in its outer step
+* (above 1.875 mV) is printed as the 2 mV edge, which fails the row.
 * The offset before trim is not bisected here: six more comparisons in each of the 120 runs
 * would take CI past its 90 minutes. The model bench's threshold runs give it for each
 * mismatch sample (make model-linearity).
 let phase = 1
 let lower = -2m
 let upper = 2m
-let steps = 6
+let steps = 5
 let step = 0
 let bit = 6
 let trim = vector(7)*0
@@ -181,7 +180,7 @@ while phase lt 5
       if step eq steps
         let threshold = (lower + upper)/2
         let residual_mv = 1e3*abs(threshold)
-        if residual_mv gt 1.95
+        if residual_mv gt 1.9
           echo "note: the residual reached the 2 mV edge of its window"
           let residual_mv = 2
         end

@@ -266,7 +266,7 @@ def draw_offset_histogram(plt, corners, limit, path):
     names = list(corners)
     labels = [f"{corner} ({len(corners[corner])})" for corner in names]
 
-    # trim codes found by the search from the reset code 64; the residual is bisected to 62.5 uV,
+    # trim codes found by the search from the reset code 64; the residual is bisected to 125 uV,
     # so its bins follow that step
     codes = [[run["trim_code"] for run in corners[corner]] for corner in names]
     low = math.floor(min(map(min, codes)))
@@ -280,7 +280,7 @@ def draw_offset_histogram(plt, corners, limit, path):
     before.yaxis.set_major_locator(MaxNLocator(integer=True))
 
     residuals = [[run["residual_mv"] for run in corners[corner]] for corner in names]
-    step = 0.0625
+    step = 0.125
     edges = [step * index for index in range(int(max(map(max, residuals)) / step) + 2)]
     after.hist(residuals, bins=edges, histtype="barstacked", label=labels)
     after.axvline(limit, color="r", linestyle="--", linewidth=0.8, label=f"limit {limit:g} mV")
