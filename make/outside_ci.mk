@@ -22,7 +22,7 @@ define outside_ci_table
 	done
 endef
 
-.PHONY: crossings offset-drift calibration-noise
+.PHONY: crossings offset-drift calibration-noise offset-before
 
 # One corner a call, because the stack's own bench has no VDD and a call across
 # several supplies refuses a deck that never uses {vdd}.
@@ -39,6 +39,17 @@ crossings: layout
 	  fi; \
 	done; \
 	$(call outside_ci_table,$(OUTSIDE_CI_OUT)/crossings/*); \
+	exit $$status
+
+# the offset before trim of every mismatch sample at the four corners, which CI's offset
+# bench leaves out to keep within its time
+OFFSET_BEFORE_SAMPLES ?= 30
+offset-before: layout
+	@mkdir -p $(OUTSIDE_CI_OUT); status=0; \
+	$(OUTSIDE_CI_SIM) offset_before --corner tt,ss_cold,ff_hot,ff_hot_wcs --samples $(OFFSET_BEFORE_SAMPLES) \
+	  --out $(OUTSIDE_CI_OUT)/offset_before > $(OUTSIDE_CI_OUT)/offset_before.log 2>&1 || status=1; \
+	cat $(OUTSIDE_CI_OUT)/offset_before.log; \
+	$(call outside_ci_table,$(OUTSIDE_CI_OUT)/offset_before); \
 	exit $$status
 
 # calibrated at 0 C, read at 70 C with that trim, then recalibrated at 70 C
