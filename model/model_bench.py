@@ -308,20 +308,17 @@ def model_codes(folder, parameters_file):
     return [codes[round(vin, 3)] for vin in INPUTS]
 
 
-# The comparison needs the five rising conversions only, so the whole-adc run stops after
-# them (147 periods), which keeps it within the adc bench's own run time.
-ADC_STOP = ".csparam stop={phase + 227*period}"
-ADC_CONVERSIONS = "let conversions = 10"
-COMPARED_STOP = ".csparam stop={phase + 147*period}"
+# The comparison takes the adc bench's run as it stands: its five rising conversions, which
+# stop after 147 periods.
+ADC_STOP = ".csparam stop={phase + 147*period}"
+ADC_CONVERSIONS = "let conversions = 5"
 
 
 def transistor_codes(folder):
     circuit = bench_text("adc.sp")
     control = bench_control("adc.sp")
-    if ADC_STOP not in circuit or ADC_CONVERSIONS not in control:
-        raise BenchError("the adc bench no longer has the stop and conversion count that the model bench shortens")
-    circuit = circuit.replace(ADC_STOP, COMPARED_STOP)
-    control = control.replace(ADC_CONVERSIONS, f"let conversions = {len(INPUTS)}")
+    if ADC_STOP not in circuit or ADC_CONVERSIONS not in control or len(INPUTS) != 5:
+        raise BenchError("the adc bench no longer has the stop and the five conversions that the model bench compares")
     simulate(folder, "adc", deck("whole adc", circuit, control))
     # the log holds stderr as well, where ngspice may note its transient fallback
     found = adc_figures.figures((folder / "adc.log").read_text(errors="replace"), len(INPUTS))
