@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -314,7 +315,44 @@ ADC_STOP = ".csparam stop={phase + 147*period}"
 ADC_CONVERSIONS = "let conversions = 5"
 
 
-def transistor_codes(folder):
+# The adc bench's own run at this corner, when it belongs to the same signoff run: its folder
+# is made at the run's start, beside this bench's, and the run is the one this bench would
+# make. Waiting for it saves a second whole-ADC run of over an hour.
+ADC_DONE = re.compile(r"^total_power_nw\s*=", re.M)
+ADC_FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
+SAME_RUN_S = 600
+POLL_S = 30
+STARTED = time.time()
+# within the model bench's 150 minutes, with room for the model runs after it
+DEADLINE_S = 140 * 60
+
+
+def adc_bench_log(folder, corner, started, deadline, clock=time.time, sleep=time.sleep):
+    """The finished log of the adc bench's run beside this bench's folder, or None when there is none.
+
+    A deck written more than SAME_RUN_S from this bench's start belongs to another run.
+    """
+    run = Path(folder).parents[1] / "adc" / corner
+    deck, log = run / "run.sp", run / "run.log"
+    if not deck.is_file() or abs(deck.stat().st_mtime - started) > SAME_RUN_S:
+        return None
+    while True:
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if ADC_FAILED.search(text):
+            raise BenchError(f"the adc bench's run at {corner} failed, see {log}")
+        if ADC_DONE.search(text):
+            return text
+        if clock() > deadline:
+            raise BenchError(f"the adc bench's run at {corner} had not ended by this bench's deadline")
+        sleep(POLL_S)
+
+
+def transistor_codes(folder, corner, deadline):
+    text = adc_bench_log(folder, corner, STARTED, deadline)
+    if text is not None:
+        print(f"transistor_source adc bench run at {corner}")
+        found = adc_figures.figures(text, len(INPUTS))
+        return [int(found[f"code_{index}"]) for index in range(1, len(INPUTS) + 1)], found
     circuit = bench_text("adc.sp")
     control = bench_control("adc.sp")
     if ADC_STOP not in circuit or ADC_CONVERSIONS not in control or len(INPUTS) != 5:
@@ -362,7 +400,7 @@ def main(argv):
         codes = model_codes(folder, parameters_file)
         print("model_codes " + " ".join(map(str, codes)))
         if corner in options.compare_corners.split(","):
-            transistors, found = transistor_codes(folder)
+            transistors, found = transistor_codes(folder, corner, STARTED + DEADLINE_S)
             print("transistor_codes " + " ".join(map(str, transistors)))
             print(f"code_difference = {code_difference(codes, transistors)}")
 

@@ -98,3 +98,51 @@ def test_threshold_runs_start_every_count_that_a_comparison_keeps():
 def test_droop_run_finds_the_core_clock_of_the_offset_bench():
     circuit = model_bench.bench_text("offset.sp")
     assert len(re.findall(r"^vclock clockdrive 0 ", circuit, re.M)) == 1
+
+
+def adc_runs(tmp_path, log=None, age=0.0):
+    """A signoff run folder with the model bench's folder and, beside it, the adc bench's run."""
+    model = tmp_path / "spec" / "model" / "tt"
+    model.mkdir(parents=True)
+    adc = tmp_path / "spec" / "adc" / "tt"
+    adc.mkdir(parents=True)
+    (adc / "run.sp").write_text("whole adc\n")
+    if log is not None:
+        (adc / "run.log").write_text(log)
+    started = (adc / "run.sp").stat().st_mtime + age
+    return model, started
+
+
+def test_adc_log_of_another_run_is_not_taken(tmp_path):
+    model, started = adc_runs(tmp_path, "total_power_nw = 90\n", age=model_bench.SAME_RUN_S + 1)
+    assert model_bench.adc_bench_log(model, "tt", started, started + 60) is None
+
+
+def test_no_adc_run_beside(tmp_path):
+    model = tmp_path / "spec" / "model" / "tt"
+    model.mkdir(parents=True)
+    assert model_bench.adc_bench_log(model, "tt", 0.0, 60.0) is None
+
+
+def test_adc_log_waited_for_until_it_ends(tmp_path):
+    model, started = adc_runs(tmp_path, "adc_conversion 1 ...\n")
+    log = model.parents[1] / "adc" / "tt" / "run.log"
+    waits = []
+
+    def sleep(seconds):
+        waits.append(seconds)
+        log.write_text(log.read_text() + "total_power_nw = 92.9\n")
+
+    text = model_bench.adc_bench_log(model, "tt", started, started + 3600, clock=lambda: started, sleep=sleep)
+    assert waits == [model_bench.POLL_S]
+    assert "total_power_nw" in text
+
+
+@pytest.mark.parametrize("log, message", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 0.008\n", "failed"),
+    ("adc_conversion 1 ...\n", "deadline"),
+])
+def test_adc_run_that_stopped_or_never_ends_fails(tmp_path, log, message):
+    model, started = adc_runs(tmp_path, log)
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.adc_bench_log(model, "tt", started, started - 1, sleep=lambda seconds: None)
