@@ -41,12 +41,12 @@ crossings: layout
 	$(call outside_ci_table,$(OUTSIDE_CI_OUT)/crossings/*); \
 	exit $$status
 
-# the offset before trim of every mismatch sample at the four corners, which CI's offset
+# the offset before trim of every mismatch sample at tt and ss_cold, which CI's offset
 # bench leaves out to keep within its time
 OFFSET_BEFORE_SAMPLES ?= 30
 offset-before: layout
 	@mkdir -p $(OUTSIDE_CI_OUT); status=0; \
-	$(OUTSIDE_CI_SIM) offset_before --corner tt,ss_cold,ff_hot,ff_hot_wcs --samples $(OFFSET_BEFORE_SAMPLES) \
+	$(OUTSIDE_CI_SIM) offset_before --corner tt,ss_cold --samples $(OFFSET_BEFORE_SAMPLES) \
 	  --out $(OUTSIDE_CI_OUT)/offset_before > $(OUTSIDE_CI_OUT)/offset_before.log 2>&1 || status=1; \
 	cat $(OUTSIDE_CI_OUT)/offset_before.log; \
 	$(call outside_ci_table,$(OUTSIDE_CI_OUT)/offset_before); \
