@@ -14,9 +14,8 @@ whole adc with its controller, calibration and five dc inputs rising
 * The controller ends its calibration at clock edge 62 and samples on edge 64 + 16 n.
 * Each new level is applied at edge 13 of the conversion before, in the lsb search,
 * where neither the plates nor the buses take charge from vin.
-* The same five inputs falling, ten conversions in all, ran in the CI run of commit c192a33,
-* each falling code equal to its rising twin; that half took CI past its time and is left
-* out (Design failures, CI past its time).
+* The same five inputs falling, ten conversions in all, ran in the CI run of commit c192a33;
+* that half took CI past its time and is left out (Design failures, CI past its time).
 .param change={phase + 76.5*period}
 .param span={16*period}
 .param edge=1u
