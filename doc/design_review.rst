@@ -298,3 +298,114 @@ was then read again against the specification (DP1 to DP5).
        and the buses float and the operating point falls back.
      - As L10, and the bench fails rather than waits when a tap is off by more than 0.1 LSB.
      - Row tap_settled; no transient-fallback note at any corner.
+
+Review of the strobed decision path's reads
+-------------------------------------------
+
+The landing of the strobed decision path was reviewed from a clean-clone CI run of it and
+from runs of copies of its decks (L15 to L21). The plan's decision path was then read again,
+with the controller's own timing, against the specification (RP1 to RP5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L15
+     - serious
+     - Whole-ADC run at ff_hot. The bench passed each read's time through ``$&``, which keeps
+       six significant digits, so reads landed up to 5 ns off below 10 ms and up to 50 ns off
+       above it: 17 of 38 reads counted unsettled that were settled at the exact crossings,
+       and above 10 ms every read came 28 to 44 ns late, where a slow latch would pass.
+     - Every value at an event is taken with ``meas ... when``, ``trig`` and ``targ``, or a
+       vector index (adc, soak, misuse, noise and the offset family of benches).
+     - Row adc_reads at four corners; unit case tests/cases/decision_reads.sp, in which DP
+       settles 2 ns after CLKD at 12 ms and counts as unsettled.
+   * - L16
+     - serious
+     - Offset bench at ss_cold with mismatch: 12 of 30 runs stopped with timestep too small
+       at the strobe, in the bench's own CLK buffer on a 100 ns ramp. With that buffer left in
+       place on a node of its own and CLK from a 10 ns ramp the same draw ran clean.
+     - Every edge into a kit cell of the decision path in a bench is a few ns: CLK and CK
+       from 2 ns ramps through kit buffers, and the adc bench's CK bridge at 5 ns.
+     - Rows offset and offset_reads at ss_cold, 30 samples, every run finished.
+   * - L17
+     - minor
+     - Any bench with mismatch. Draws follow the instance order, so a cell added before the
+       blocks under test gives them new draws, and a sample number names a different circuit.
+     - Cells that a bench adds for timing (the clock buffer and clock_delay) come after the
+       blocks under test. Two variants of a bench are compared only with the same instances
+       in the same order.
+     - Comparator benches' instance order; Design failures, mismatch draws.
+   * - L18
+     - serious
+     - Comparator benches. They read 3.5 ns after CLK, before the strobed latch resolved in
+       some ss_cold draws, and strobed 25 us after CK, where the controller strobes about
+       31.2 us after it, so they judged reads that the controller never makes.
+     - The benches fire CK 31.2 us before the strobe and read at CLKD of a clock_delay
+       instance driven from the same buffered CLK as the strobed latch. Each read is counted
+       twice: the core's outputs half the supply apart at the strobe, and the strobed latch
+       at its rails at the read.
+     - Rows offset_reads, read_margin and decision_time at four corners, 30 samples;
+       memory_reads.
+   * - L19
+     - serious
+     - Slow devices, 1.08 V, 0 C with bcs passives. clock_delay sat inside the analog top's
+       file, gave 6.5 ns there against the latch's 4.1 ns (a margin of 1.6), and no bench
+       printed it. The strobe gate and the delay took CLK unbuffered.
+     - clock_delay is a leaf cell of two rhigh and cap_cmim stages (13.2 ns there, 23.9 ns at
+       ss_cold), behind one kit buffer that also feeds the strobe gate.
+     - Row read_margin; make crossings prints the read margin at each crossing.
+   * - L20
+     - minor
+     - The project's own goal of equal model and transistor codes at 0.73 V, which lies
+       0.47 mV below the transition to 187, within the comparator's noise and the model's
+       stated error.
+     - The goal is withdrawn; model_agreement (at most 1 LSB) stands.
+     - Row model_agreement.
+   * - L21
+     - serious
+     - ff_hot_wcs, least bias, most capacitance and leakage. The core's winning output
+       follows its integration node and stood at 0.636 to 0.648 V at the strobe against half
+       the supply, 0.66 V, in 6 reads of two samples, while the strobed latch decided right.
+     - Integration capacitors of about 2 fF in place of 24 fF (the drawn legs add about 70 fF
+       a node) and a 6 nA bias in place of 5 nA; the read check is unchanged. The layout is
+       redrawn, checked and extracted in the comparator_core configuration.
+     - Rows offset_reads and decision_time at ff_hot_wcs; comparator_core configuration
+       (DRC, LVS, extraction, core_noise).
+   * - RP1
+     - serious
+     - Every corner, the adc, soak and misuse benches after 10 ms: reads 28 to 44 ns after
+       CLKD (L15).
+     - As L15.
+     - Row adc_reads at four corners; the unit case of L15.
+   * - RP2
+     - serious
+     - ss_cold with mismatch: the decision path's kit gates on slow edges, CK's 100 ns bridge
+       edge into the strobe gate and the delay's buffer on its own rc edge.
+     - Edges of a few ns into every kit cell of the decision path (L16). The delay's two
+       stages each keep the edge of the one-stage delay.
+     - Rows offset and offset_reads at ss_cold, 30 samples, every run finished.
+   * - RP3
+     - serious
+     - ff_hot_wcs: the benches judged a 25 us evaluation where the product has 31.2 us (L18).
+     - As L18; the offset bench prints the core's decision time at 1 mV of overdrive after
+       trim.
+     - Rows offset_reads and decision_time (at most half the time from CK to the strobe).
+   * - RP4
+     - serious
+     - The rc delay shortens with fast passives while the latch does not (L19).
+     - Two rc stages; the read margin, the delay over the strobed latch's resolution, both
+       from the buffered CLK, is a figure of the offset and adc benches.
+     - Row read_margin at four corners, 30 samples (at least 2); make crossings.
+   * - RP5
+     - minor
+     - A product clock edge of 100 ns or more, which the strobe gate and the delay's buffer
+       would see at thresholds a few percent of the supply apart.
+     - One kit buffer at the analog top's CLK input feeds both.
+     - A scratch run of the adc bench at ff_hot with a 100 ns CLK edge straight on the
+       analog top's CLK pin (Design failures, clock delay).

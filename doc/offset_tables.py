@@ -56,7 +56,7 @@ def adc_runs(folder):
 
 
 def cell(run):
-    after = "at the window's edge" if run["at_edge"] else f"{run['residual_mv']:.2f}"
+    after = "at the window's edge" if run["at_edge"] else f"{run['residual_mv']:g}"
     star = " *" if run["unsettled_reads"] else ""
     return [f"{run['trim_code']:.0f}", after + star]
 

@@ -3,8 +3,8 @@
 Jurel-Gauge is an 8-bit, 1 kS/s successive-approximation ADC for always-on supervision in
 power-management chips on IHP SG13G2. It converts scaled rail and battery voltages from 0 to
 VREF (1.0 V) for brown-out and wake decisions, calibrates its comparator offset after every
-reset, and draws 81 nW at tt from its analog supply and reference together, and
-88 nW with its logic supply VDDD counted as well (area and power).
+reset, and draws 84.6 nW at tt from its analog supply and reference together, and
+92.8 nW with its logic supply VDDD counted as well (area and power).
 
 ## Design
 
@@ -28,9 +28,10 @@ OUTN drive only the input gates of a strobed regenerative latch of lv devices on
 which is from the rising edge of CLK that ends an evaluation until the controller resets the
 core. It resolves within a few nanoseconds from the separated core outputs, is precharged
 again every cycle, and sets a NAND2 latch that holds the decision (CMP) until the next one.
-The controller takes its clock through an rhigh and cap_cmim delay into one kit buffer (CLKD,
-11.9 ns at ss_cold, 7.9 ns at tt and 4.8 ns at ff_hot), so it reads CMP and ends the evaluation
-only after the strobe.
+One kit buffer takes CLK at the analog top's input and feeds both the strobe gate and the
+clock delay (clock_delay), two stages of rhigh and cap_cmim each into a kit buffer. The
+controller runs on the delayed clock CLKD, so it reads CMP and ends the evaluation only after
+the strobe (Decision timing).
 
 The SAR controller (rtl/sar_controller.sv) is synthesizable SystemVerilog on the logic supply
 VDDD. It runs the offset search after reset, then converts once every 16 clock cycles, and
@@ -43,9 +44,9 @@ repeats the calibration in place of every 1024th conversion.
 | Sub-DAC | sub_dac | 16 unit cap_cmim, bottom-plate switches to VIN, A, B and VSS |
 | Sampling switch | sample_switch | bootstrapped switches for X and XR, VCM divider, replica of X |
 | Comparator | comparator_core | StrongARM, seven-bit and quarter trim; drawn and extracted |
-| Bias | bias_cell | 5 nA branch current through 14.5 MOhm of rhigh |
+| Bias | bias_cell | 6 nA branch current through 12 MOhm of rhigh |
 | Decision latch | decision_latch | strobed lv latch, and2 strobe gate, NAND2 latch |
-| Clock delay | clock_delay (in jurel_gauge) | rhigh and cap_cmim into one sg13g2_buf_1, from CLK to the controller's clock |
+| Clock delay | clock_delay | two stages of rhigh and cap_cmim into an sg13g2_buf_1, from the buffered CLK to the controller's clock |
 | Controller | sar_controller | calibration, SAR search, recalibration |
 
 ## Ports
@@ -123,6 +124,43 @@ k x VREF/256, and the ideal code of VIN is the integer part of 256 x VIN/VREF.
 | Recalibration | in place of every 1024th conversion, 61 cycles |
 | Wait after VREF before RST_N release | 20 ms (stack settling at every corner, stack_wait row) |
 
+### Decision timing
+
+The controller raises CK, which fires the comparator core, on a falling edge of CLKD, and the
+strobed latch decides on the next rising edge of CLK, half a cycle later less the clock delay:
+the core integrates for about 31.2 us. One kit buffer takes CLK at the analog top's input and
+drives both the latch's strobe gate and clock_delay, so a slow product clock cannot cross the
+two thresholds at different times. The controller reads CMP on the rising edge of CLKD and
+drops CK only after it, so the core is never reset before the latch has decided.
+
+clock_delay is two stages, each 200 squares of rhigh (about 270 kOhm at tt) into a 24 fF
+cap_cmim and a kit buffer. An rc stands in place of a chain of kit delay gates because twelve
+such gates, each with a sub-ns edge, tripled the CPU time of the whole-converter runs. One
+stage was too short: its rc shrinks with bcs passives while the latch does not, and at slow
+devices, 1.08 V and 0 C with bcs passives it gave 6.5 ns against the latch's 4.1 ns from core
+outputs only half the supply apart. Two stages give 13.2 ns there, 23.9 ns at ss_cold,
+16.0 ns at tt, 9.9 ns at ff_hot and 18.7 ns at ff_hot_wcs (the delay alone behind a kit
+buffer, no mismatch, scratch runs).
+
+The delay and the read margin at each corner, from the CI run of commit c192a33 (the table is
+the output of doc/offset_tables.py on that run's folder). The read margin is the clock delay
+over the strobed latch's resolution, both from the buffered CLK at half the supply: to CLKD at
+half the supply, and to DP or DN at 10% of the supply. The core's decision time runs from CK
+at half the supply to OUTP and OUTN half the supply apart, 1 mV beyond the trimmed threshold;
+it must stay within half of the 31.2 us from CK to the strobe (15.6 us).
+
+| Corner | Clock delay, whole-ADC run | Latch resolution at that read | Least read margin, whole-ADC run | Least read margin, offset search, 30 samples | Slowest core decision at 1 mV after trim, 30 samples |
+|---|---|---|---|---|---|
+| tt | 15.9 ns | 0.24 ns | 67.1 | 63.5 (sample 5) | 7.85 us (sample 10) |
+| ss_cold | 23.8 ns | 0.38 ns | 62.0 | 58.4 (sample 9) | 10.98 us (sample 10) |
+| ff_hot | 9.9 ns | 0.18 ns | 55.5 | 54.2 (sample 12) | 6.49 us (sample 10) |
+| ff_hot_wcs | 18.6 ns | 0.19 ns | 97.9 | 91.7 (sample 12) | 15.09 us (sample 10) |
+
+The margin is large everywhere because the core's outputs stand at the rails at the strobe, so
+the strobed latch resolves in a fraction of a nanosecond. The core's decision time is the
+tighter figure: 15.09 us at ff_hot_wcs against 15.6 us, where the bias is least and the
+leakage most.
+
 ## Characteristics
 
 Every figure below names the run that made it and whether it comes from the schematic, the
@@ -132,94 +170,99 @@ schematic with estimated wire loads, and the controller's RTL in Icarus through 
 Corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
 1.32 V, 70 C, bcs passives), all with VREF = 1.0 V.
 
-All figures in this section come from the CI run of commit 3776d14 (`bash .ci/run` on a clean
+All figures in this section come from the CI run of commit c192a33 (`bash .ci/run` on a clean
 clone), unless a row names another run. "Extracted" means the whole circuit with the comparator
 core extracted from its layout; "schematic" means blocks that hold no drawn cell; "model" means
 the real-number model with its parameters from that run's block simulations. ff_hot_wcs is ff,
-1.32 V and 70 C with wcs passives.
+1.32 V and 70 C with wcs passives. That run's adc bench made ten conversions, the five inputs
+rising and then falling; CI now makes the five rising only (README, Results).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | ff_hot_wcs | From |
 |---|---|---|---|---|---|---|
-| Worst conversion error of 0.05, 0.27, 0.50, 0.73 and 0.95 V, rising and falling, after calibration | at most 1.5 LSB | 0.50 LSB | 0.50 LSB | 0.62 LSB | 0.70 LSB | extracted |
-| Codes of those five inputs (ideal 12.8, 69.1, 128.0, 186.9, 243.2), the same falling | | 12, 69, 128, 186, 243 | 12, 69, 127, 186, 243 | 12, 68, 128, 186, 243 | 12, 68, 127, 186, 242 | extracted |
+| Worst conversion error of 0.05, 0.27, 0.50, 0.73 and 0.95 V, rising and falling, after calibration | at most 1.5 LSB | 0.62 LSB | 0.50 LSB | 0.62 LSB | 0.70 LSB | extracted |
+| Codes of those five inputs rising (ideal 12.8, 69.1, 128.0, 186.9, 243.2) | | 12, 69, 128, 187, 243 | 12, 69, 128, 186, 243 | 12, 68, 128, 186, 243 | 12, 68, 128, 186, 242 | extracted |
+| The same falling | | the same | 127 for 0.50 V, the rest the same | the same | the same | extracted |
 | Calibration, reset release to CAL_DONE | at most 64 cycles | 60.9 | 60.9 | 60.9 | 60.9 | extracted |
-| Analog power with the reference current at 1 kS/s, nine conversion periods | at most 100 nW at tt | 81.1 nW | 21.1 nW | 1312 nW | 1290 nW | extracted |
-| The same with VDDD | at most 100 nW at tt | 87.8 nW | 22.7 nW | 1361 nW | 1343 nW | extracted |
-| Decision path's charge a decision from VDDA, CMP loaded by a kit gate | at most 0.1 pC at tt | 0.0196 pC | | | | extracted |
-| Worst tap at RST_N release against its operating point | at most 0.1 LSB | 0.0004 LSB | 0.0003 LSB | 0.00002 LSB | 0.00002 LSB | extracted |
-| Residual offset after calibration, 30 samples | at most 1.9 mV | 0.03 to 0.47 mV | 0.03 to 6.91 mV, missed | 0.03 to 0.59 mV | 0.03 to 0.59 mV | extracted |
-| Offset before trim, same samples | | -9.5 to 6.5 mV | -17.5 to 5.5 mV | -9.5 to 7.5 mV | -11.5 to 8.5 mV | extracted |
-| Comparator input-referred noise, an estimate from .noise | at most 1.0 mV | 0.47 mV | 0.66 mV | 0.45 mV | 0.50 mV | extracted |
-| Latch trip after the clock edge, inputs balanced (noise bench) | | 7.3 us | 14.7 us | 3.3 us | 5.8 us | extracted |
+| Analog power with the reference current at 1 kS/s, nine conversion periods | at most 100 nW at tt | 84.6 nW | 24.3 nW | 1313 nW | 1288 nW | extracted |
+| The same with VDDD | at most 100 nW at tt | 92.8 nW | 26.9 nW | 1369 nW | 1354 nW | extracted |
+| Decision path's charge a decision from VDDA, CMP loaded by a kit gate | at most 0.1 pC at tt | 0.0195 pC | | | | extracted |
+| Worst tap at RST_N release against its operating point | at most 0.1 LSB | 0.0004 LSB | 0.0004 LSB | 0.00002 LSB | 0.00002 LSB | extracted |
+| Residual offset after calibration, 30 samples | at most 1.9 mV | 0.0625 to 0.4375 mV | 0.0625 to 0.4375 mV | 0.0625 to 0.4375 mV | 0.0625 to 0.4375 mV | extracted |
+| Trim code found, same samples (reset code 64) | | 53 to 77 | 52 to 77 | 56 to 72 | 53 to 74 | extracted |
+| Offset before trim, same draws | | OB_TT | OB_SS | not run | not run | extracted, make offset-before |
+| Read margin, least over the offset search, 30 samples | at least 2 | 63.5 | 58.4 | 54.2 | 91.7 | extracted |
+| Core's decision time at 1 mV after trim, slowest of 30 samples | at most 15.6 us | 7.85 us | 10.98 us | 6.49 us | 15.09 us | extracted |
+| Comparator input-referred noise, an estimate from .noise | at most 1.0 mV | 0.545 mV | 0.733 mV | 0.480 mV | 0.512 mV | extracted |
+| Latch trip after the clock edge, inputs balanced (noise bench) | | 5.07 us | 9.77 us | 2.28 us | 3.74 us | extracted |
 | Tap DNL, 30 samples | at most 0.9 LSB | | | worst 0.085 LSB over tt, ss_cold and ff_hot | | schematic |
 | Stack settling from VREF to 0.1 LSB | at most 20 ms | 0.42 ms | 10.4 ms | 0.013 ms | 0.017 ms | schematic |
-| Bias start-up, supply at 90% to current within 10% | at most 100 us | 52.3 us | 69.4 us | 30.2 us | 46.1 us | schematic |
-| Drift of X - XR through a conversion, plates 0.4 V each way, comparator firing | at most 1 mV | 0.134 mV | 0.180 mV | 0.429 mV | 0.165 mV | extracted |
-| Comparisons 0.25 mV beyond the threshold read the other side (ten each side) | 0 | 0 | 0 | 0 | 0 | extracted |
-| Unsettled reads, whole-ADC run (109 reads) | 0 | 0 | 0 | 30, missed | 0 | extracted |
-| Unsettled reads, offset search (30 samples) | 0 | 0 | 148, missed | 0 | 58, missed | extracted |
-| Model against transistors, worst code difference on the five inputs | at most 1 LSB | 1 LSB (12, 69, 128, 187, 243 against 12, 69, 128, 186, 243) | | | | model and extracted |
-| ENOB near Nyquist, 2048 conversions of a 499.5 Hz sine with noise | at least 7.3 bit (stretch) | 7.71 bit | 7.59 bit | 7.77 bit | 7.75 bit | model |
+| Bias start-up, supply at 90% to current within 10% | at most 100 us | 44.0 us | 58.5 us | 25.9 us | 39.9 us | schematic |
+| Drift of X - XR through a conversion, plates 0.4 V each way, comparator firing | at most 1 mV | 0.147 mV | 0.167 mV | 0.664 mV | 0.085 mV | extracted |
+| Comparisons 0.25 mV beyond the threshold that read the other side (six each side) | 0 | 0 of 12 | 0 of 12 | 0 of 12 | 0 of 12 | extracted |
+| Unsettled reads, whole-ADC run (ten conversions) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Unsettled reads, offset search (30 samples) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Model against transistors, worst code difference on the five inputs | at most 1 LSB | 1 LSB (12, 69, 127, 186, 243 against 12, 69, 128, 187, 243) | | | | model and extracted |
+| ENOB near Nyquist, 2048 conversions of a 499.5 Hz sine with noise | at least 7.3 bit (stretch) | 7.68 bit | 7.61 bit | 7.69 bit | 7.70 bit | model |
 | Controller bench around the model, failures | 0 | 0 | | | | model |
 | Controller reset test, unknown outputs | 0 | 0 | | | | RTL |
 | Setup slack, routed controller, slow and fast corners, 5% derate | at least 0 | 8.01 ns | | | | flow |
 | Hold slack, same | at least 0 | 0.127 ns | | | | flow |
 | Routing violations | 0 | 0 | | | | flow |
 
-The offset rows miss at ss_cold and the read row of the whole-ADC run misses at ff_hot. At
-ss_cold six samples leave 4.0 to 6.9 mV after calibration, five of them with every comparison
-of the search read unsettled, and 12 of the 30 runs have a comparison that stops with timestep
-too small about 30 ns into the strobe edge. At ff_hot 30 of 109 reads of the whole-ADC run
-find the strobed latch still precharged 4.0 ns after CLK, when the controller reads, so those
-decisions are the previous ones although every code is correct. Their causes are not found,
-and the rows are on the pending list.
+Every row is met at every corner that it names.
 
 ## Offset of every sample
 
-The offset before trim (mV, at the reset code with the quarter leg off, to 1 mV), the trim code
-that the calibration found, and the residual after calibration (mV, to 0.0625 mV) of every
-mismatch sample, from the offset bench in the CI run of commit 3776d14 (extracted core). A
-star marks a run with unsettled reads, whose figures are not trustworthy, and "stopped" a run
-with a comparison that stopped with timestep too small.
+The trim code that the calibration found and the residual after calibration (mV, the centre
+of the residual bisection's last 0.125 mV step) of every mismatch sample, from the offset bench
+in the CI run of commit c192a33 (extracted core). The table is the output of
+doc/offset_tables.py on that run's folder. A star would mark a run with an unsettled read; there
+is none.
 
-| Sample | tt before | tt trim | tt after | ss_cold before | ss_cold trim | ss_cold after | ff_hot before | ff_hot trim | ff_hot after | ff_hot_wcs before | ff_hot_wcs trim | ff_hot_wcs after |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | -5.5 | 72 | 0.22 | -5.5 | 72 | 0.03 stopped | -4.5 | 69 | 0.16 | -4.5 | 69 | 0.28 * |
-| 2 | 0.5 | 62 | 0.16 | 0.5 | 61 | 1.03 stopped | -5.5 | 71 | 0.22 | -6.5 | 73 | 0.03 * |
-| 3 | -9.5 | 76 | 0.03 | -8.5 | 76 | 0.34 stopped | -9.5 | 76 | 0.09 | -11.5 | 78 | 0.34 |
-| 4 | -4.5 | 70 | 0.28 | -17.5 | 70 | 4.03 stopped | -2.5 | 66 | 0.28 | -2.5 | 66 | 0.22 * |
-| 5 | -1.5 | 65 | 0.09 | -0.5 | 65 | 0.16 | 4.5 | 58 | 0.16 | 4.5 | 58 | 0.22 |
-| 6 | 0.5 | 61 | 0.28 | 0.5 | 61 | 0.22 | 2.5 | 59 | 0.03 | 4.5 | 57 | 0.03 |
-| 7 | -1.5 | 66 | 0.03 | -2.5 | 68 | 0.84 stopped | 1.5 | 62 | 0.22 | 1.5 | 61 | 0.41 |
-| 8 | -1.5 | 66 | 0.03 | -2.5 | 67 | 0.03 | 2.5 | 60 | 0.03 | 3.5 | 59 | 0.09 |
-| 9 | 1.5 | 61 | 0.22 | 0.5 | 62 | 0.09 stopped | 1.5 | 62 | 0.03 | 0.5 | 63 | 0.47 |
-| 10 | -1.5 | 65 | 0.22 | -0.5 | 64 | 0.28 | -2.5 | 66 | 0.47 | -3.5 | 68 | 0.41 |
-| 11 | -1.5 | 65 | 0.03 | -1.5 | 65 | 0.41 stopped | -4.5 | 69 | 0.59 | -5.5 | 70 | 0.47 |
-| 12 | 1.5 | 61 | 0.16 | 1.5 | 60 | 0.22 | -7.5 | 74 | 0.09 | -11.5 | 80 | 0.09 * |
-| 13 | 0.5 | 63 | 0.09 | -0.5 | 64 | 0.16 | 4.5 | 59 | 0.22 | 5.5 | 58 | 0.22 |
-| 14 | -1.5 | 66 | 0.09 | -1.5 | 66 | 0.22 | -5.5 | 70 | 0.09 | -8.5 | 75 | 0.22 * |
-| 15 | -0.5 | 64 | 0.03 | -0.5 | 98 | 4.97 * | -2.5 | 66 | 0.34 | -4.5 | 69 | 0.03 |
-| 16 | -0.5 | 64 | 0.03 | -1.5 | 64 | 0.16 stopped | -3.5 | 68 | 0.09 | -4.5 | 69 | 0.59 |
-| 17 | -0.5 | 65 | 0.28 | -0.5 | 64 | 0.16 | 4.5 | 57 | 0.41 | 8.5 | 52 | 0.41 |
-| 18 | 1.5 | 60 | 0.16 | 2.5 | 58 | 4.28 * | 0.5 | 62 | 0.47 | 1.5 | 62 | 0.09 * |
-| 19 | 0.5 | 62 | 0.28 | 0.5 | 62 | 0.34 stopped | 4.5 | 57 | 0.28 | 6.5 | 54 | 0.28 |
-| 20 | -3.5 | 68 | 0.28 | -2.5 | 67 | 0.34 stopped | -3.5 | 67 | 0.22 | -2.5 | 67 | 0.28 |
-| 21 | 1.5 | 61 | 0.28 | 1.5 | 61 | 0.22 | -4.5 | 69 | 0.09 | -6.5 | 72 | 0.34 |
-| 22 | 6.5 | 53 | 0.47 | 5.5 | 56 | 1.59 * | 7.5 | 54 | 0.09 | 8.5 | 52 | 0.47 |
-| 23 | -0.5 | 65 | 0.28 | -1.5 | 65 | 0.22 | 1.5 | 62 | 0.09 | 2.5 | 60 | 0.28 |
-| 24 | -3.5 | 68 | 0.09 | -3.5 | 68 | 4.53 stopped | 2.5 | 60 | 0.28 | 4.5 | 57 | 0.03 |
-| 25 | 4.5 | 56 | 0.28 | 5.5 | 56 | 0.22 | 3.5 | 60 | 0.34 | 2.5 | 60 | 0.22 |
-| 26 | 1.5 | 60 | 0.16 | 1.5 | 60 | 0.09 | 5.5 | 56 | 0.09 | 5.5 | 56 | 0.34 |
-| 27 | 0.5 | 61 | 0.16 | 1.5 | 60 | 0.09 | 2.5 | 60 | 0.16 | 3.5 | 58 | 0.47 |
-| 28 | 0.5 | 62 | 0.16 | 0.5 | 62 | 5.72 * | 1.5 | 61 | 0.28 | 3.5 | 60 | 0.03 stopped |
-| 29 | -0.5 | 64 | 0.09 | -16.5 | 88 | 6.91 * | 1.5 | 61 | 0.03 | 2.5 | 60 | 0.03 |
-| 30 | 1.5 | 61 | 0.09 | 2.5 | 60 | 0.16 stopped | 5.5 | 57 | 0.09 | 7.5 | 54 | 0.03 |
+| Sample | tt trim | tt after | ss_cold trim | ss_cold after | ff_hot trim | ff_hot after | ff_hot_wcs trim | ff_hot_wcs after |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 73 | 0.1875 | 73 | 0.0625 | 71 | 0.1875 | 73 | 0.1875 |
+| 2 | 61 | 0.3125 | 61 | 0.3125 | 69 | 0.1875 | 69 | 0.1875 |
+| 3 | 77 | 0.1875 | 77 | 0.3125 | 72 | 0.3125 | 72 | 0.1875 |
+| 4 | 71 | 0.0625 | 72 | 0.1875 | 68 | 0.4375 | 70 | 0.1875 |
+| 5 | 66 | 0.1875 | 65 | 0.0625 | 59 | 0.3125 | 58 | 0.0625 |
+| 6 | 61 | 0.3125 | 60 | 0.4375 | 61 | 0.0625 | 60 | 0.4375 |
+| 7 | 66 | 0.3125 | 67 | 0.0625 | 61 | 0.4375 | 60 | 0.1875 |
+| 8 | 66 | 0.4375 | 67 | 0.4375 | 57 | 0.1875 | 53 | 0.0625 |
+| 9 | 61 | 0.1875 | 62 | 0.3125 | 60 | 0.3125 | 60 | 0.4375 |
+| 10 | 65 | 0.4375 | 64 | 0.3125 | 62 | 0.0625 | 61 | 0.3125 |
+| 11 | 65 | 0.0625 | 66 | 0.0625 | 70 | 0.0625 | 72 | 0.3125 |
+| 12 | 60 | 0.3125 | 60 | 0.3125 | 70 | 0.3125 | 74 | 0.1875 |
+| 13 | 64 | 0.1875 | 63 | 0.0625 | 60 | 0.1875 | 60 | 0.0625 |
+| 14 | 66 | 0.3125 | 66 | 0.1875 | 69 | 0.3125 | 74 | 0.1875 |
+| 15 | 64 | 0.0625 | 64 | 0.1875 | 62 | 0.4375 | 63 | 0.0625 |
+| 16 | 64 | 0.0625 | 65 | 0.0625 | 67 | 0.1875 | 68 | 0.4375 |
+| 17 | 65 | 0.0625 | 64 | 0.0625 | 61 | 0.1875 | 60 | 0.0625 |
+| 18 | 59 | 0.0625 | 58 | 0.1875 | 65 | 0.3125 | 67 | 0.1875 |
+| 19 | 62 | 0.3125 | 62 | 0.0625 | 60 | 0.3125 | 59 | 0.0625 |
+| 20 | 68 | 0.4375 | 68 | 0.0625 | 67 | 0.0625 | 66 | 0.0625 |
+| 21 | 61 | 0.1875 | 61 | 0.1875 | 66 | 0.1875 | 67 | 0.1875 |
+| 22 | 53 | 0.0625 | 52 | 0.0625 | 56 | 0.1875 | 56 | 0.0625 |
+| 23 | 65 | 0.0625 | 66 | 0.1875 | 66 | 0.1875 | 66 | 0.0625 |
+| 24 | 69 | 0.0625 | 68 | 0.4375 | 61 | 0.0625 | 59 | 0.1875 |
+| 25 | 55 | 0.1875 | 54 | 0.3125 | 57 | 0.3125 | 54 | 0.4375 |
+| 26 | 60 | 0.3125 | 59 | 0.3125 | 56 | 0.1875 | 55 | 0.0625 |
+| 27 | 61 | 0.1875 | 60 | 0.1875 | 60 | 0.0625 | 59 | 0.0625 |
+| 28 | 62 | 0.0625 | 62 | 0.0625 | 68 | 0.1875 | 70 | 0.3125 |
+| 29 | 64 | 0.0625 | 65 | 0.1875 | 61 | 0.3125 | 59 | 0.0625 |
+| 30 | 61 | 0.0625 | 59 | 0.1875 | 60 | 0.0625 | 59 | 0.3125 |
 
-![Offset before and after trim](figures/offset_histogram.png)
+The offset bench no longer bisects the offset before trim, to keep CI within its time (Design
+failures, CI past its time). The model bench's threshold runs use the offset bench's circuit,
+instances and seeds, so its sample N is the same draw as the offset bench's sample N, and they
+give the offset before trim of each sample (Real-number model).
 
-Every plot in this datasheet is drawn by doc/figures.py (`make figures`): the offset histogram
-from the offset runs of the CI run of commit dda736f (the old decision latch), the model's plots from the 28 model
-linearity samples at tt named below, and the layout from build/gds/comparator_core.gds.
+![Trim codes and residual offsets](figures/offset_histogram.png)
+
+Every plot in this datasheet is drawn by doc/figures.py (`make figures`): the trim codes and
+residuals from the offset runs of the CI run of commit c192a33 at tt, ss_cold and ff_hot, the
+model's plots from the 28 model linearity samples at tt named below (an earlier design), and
+the layout from build/gds/comparator_core.gds of the present commit.
 
 ## Real-number model
 
@@ -231,31 +274,31 @@ comparator's threshold at three trim codes (offset and trim step), the droop of 
 the switches open, and the input-referred noise from the noise bench. kT/C noise is drawn on
 X and XR at every sampling edge and comparator noise at every decision, both seeded.
 
-The parameters that the model took at each corner, printed by the model bench of the CI run of commit dda736f
-on the old decision latch (every one of them is also in the bench's model.params). They have not been
-tabled again for the present design, whose model bench ran in the CI run of commit 3776d14:
+The parameters that the model took at each corner, printed by the model bench of the CI run of
+commit c192a33 (every one of them is also in the bench's model.params):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | T4, T8, T12, T16 (V) | 0.25000, 0.50000, 0.74999, 0.99999 | 0.24999, 0.49999, 0.74999, 1.00000 | 0.24995, 0.49989, 0.74983, 0.99977 |
-| Tap DNL from those taps, no mismatch | 0.0002 LSB | 0.002 LSB | 0.0003 LSB |
 | Unit capacitance, each of 16 | 5.148 fF | 5.633 fF | 4.663 fF |
-| X apart from the units (wire and comparator input) | 12.73 fF | 13.25 fF | 12.28 fF |
-| XR, whole | 95.07 fF | 103.36 fF | 86.85 fF |
+| X apart from the units (wire and comparator input) | 12.72 fF | 13.25 fF | 12.27 fF |
+| XR, whole | 95.06 fF | 103.36 fF | 86.84 fF |
 | VCM | 0.500 V | 0.500 V | 0.500 V |
-| Threshold of X - XR at the reset code | 0.695 mV | 0.586 mV | 0.492 mV |
-| Threshold shift for each unit leg moved to Q | 1.409 mV | 1.311 mV | 1.507 mV |
-| Droop of X - XR, switches open, comparator idle | -0.345 V/s | -0.070 V/s | -0.077 V/s |
-| Comparator noise, rms a decision | 0.469 mV | 0.664 mV | 0.449 mV |
+| Threshold of X - XR at the reset code | 0.805 mV | 0.711 mV | 0.695 mV |
+| Threshold shift for each unit leg moved to Q | 1.277 mV | 1.172 mV | 1.404 mV |
+| Droop of X - XR, switches open, comparator idle | -0.346 V/s | -0.070 V/s | -0.077 V/s |
+| Comparator noise, rms a decision | 0.545 mV | 0.733 mV | 0.480 mV |
 | Temperature for kT/C | 300.15 K | 273.15 K | 343.15 K |
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Codes of the five inputs, noiseless | 12, 69, 127, 186, 243 | 12, 69, 128, 186, 243 | 12, 69, 128, 186, 243 |
-| ENOB near Nyquist, with noise | 7.72 bit | 7.59 bit | 7.77 bit |
+| Codes of the five inputs, noiseless | 12, 69, 127, 186, 243 | 12, 69, 127, 186, 243 | 12, 69, 128, 187, 243 |
+| ENOB near Nyquist, with noise | 7.68 bit | 7.61 bit | 7.69 bit |
 
-With the parameters of 28 of the 30 mismatch samples at tt (make model-linearity, run in
-this session on the present design), the model's DNL is at most 0.120 LSB (sample 18) and its
+The model's linearity over mismatch (make model-linearity) has not run on the present design,
+because its 90 block runs take about 14 CPU-hours on it; the figures below and the model's
+plots come from its last run, made in an earlier session on an earlier comparator core and
+decision path, and stand as records of that design. With the parameters of 28 of the 30 mismatch samples at tt, the model's DNL is at most 0.120 LSB (sample 18) and its
 INL at most 0.146 LSB (sample 24) over all 256 codes, with no missing code, and its
 calibration leaves 0.001 to 0.361 mV of offset from -12.05 to +10.01 mV before trim. Samples 17
 and 29 gave no parameters: one of their threshold runs stopped with timestep too small, the
@@ -283,16 +326,17 @@ below are drawn from those 28 samples.
 - RST_N must stay low for 20 ms after VREF is applied, so the stack settles before the
   calibration, which otherwise trims against a stack still in motion.
 - Inputs below 0 V read code 0 and inputs above VREF read 255, and the next conversion in
-  range is correct (misuse bench at tt and ff_hot with -0.1 V and 1.1 V; the controller's bench
-  around the model with -0.2, -0.01, 1.01 and 1.3 V).
+  range is correct (misuse bench at tt and ff_hot with -0.1 V and 1.1 V, run on the old
+  decision latch and not repeated since; the controller's bench around the model with -0.2,
+  -0.01, 1.01 and 1.3 V, in every CI run).
 - RST_N low at any cycle resets the controller at once, clears CAL_DONE and restarts the
   calibration when it rises again. The conversion in progress is lost and gives no DONE. In the
-  misuse bench CAL_DONE rose 60.7 cycles after RST_N rose again and the next conversion was
+  misuse bench (old decision latch) CAL_DONE rose 60.7 cycles after RST_N rose again and the next conversion was
   correct; the controller's bench around the model asserts RST_N early and late in every cycle
   of a conversion and of the calibration.
 - A clock that stops leaves X and XR held and the controller where it was. With the clock held
   high for 2 ms from the first MSB trial, X - XR moved by -0.22 mV at tt and +0.04 mV at ff_hot
-  and the code of 0.5 V was unchanged (misuse bench). The model's droop rates (up to 0.35 mV
+  and the code of 0.5 V was unchanged (misuse bench, old decision latch). The model's droop rates (up to 0.35 mV
   a millisecond at tt) bound the error of a longer stop at about 0.1 LSB a millisecond.
 
 ## Layout
@@ -308,33 +352,36 @@ cell.
 
 ![Comparator core layout](figures/layout.png)
 
-The extracted core puts about 140 fF on P and Q, against 55 to 74 fF in the schematic, mostly
-wiring to the leg source nets, VBP and VDDA. Its latch trips 7.3 us after the clock edge at
-tt, 14.7 us at ss_cold and 3.3 us at ff_hot (noise bench, extracted core), so a decision has
-settled well inside the 31.25 us that the comparator has while CLK is low.
+The extracted core puts about 113 to 123 fF on P, with its integration capacitors of about
+2 fF, mostly wiring to the leg source nets, VBP and VDDA (noise bench, extracted core, CI run of
+commit c192a33). With balanced inputs its latch trips 5.1 us after the clock edge at tt,
+9.8 us at ss_cold, 2.3 us at ff_hot and 3.7 us at ff_hot_wcs (same run), inside the 31.2 us
+from CK to the strobe.
 
 The other blocks are not drawn. Their schematics carry estimated wire loads (6 fF on X and XR,
 2 fF on each bus and on the booster node).
 
-The bias cell sets 5 nA a branch across about 14.5 MOhm of rhigh (1360 Ohm per square) in
-eight segments of 412 um. In rsil at 7 Ohm per square the same resistor would need two million
-squares.
+The bias cell sets 6 nA a branch across about 12 MOhm of rhigh (1360 Ohm per square) in
+eight segments of 343 um. In rsil at 7 Ohm per square the same resistor would need about
+1.7 million squares.
 
 ## Area and power
 
 Analog power at 1 kS/s, from VDDA and VREF together and averaged over the nine conversion
-periods between the first and the last result of the adc bench, is 81.1 nW at tt, 21.1 nW at
-ss_cold, 1.31 uW at ff_hot and 1.29 uW at ff_hot_wcs (CI run of commit 3776d14, extracted
+periods between the first and the last result of the adc bench, is 84.6 nW at tt, 24.3 nW at
+ss_cold, 1.31 uW at ff_hot and 1.29 uW at ff_hot_wcs (CI run of commit c192a33, extracted
 core). The specification gives power at tt only. The stack takes about 40 nA from VREF at tt,
-the bias cell about 10 nA, and the comparator's tail and trim legs flow all the time, in reset
+the bias cell 6 nA a branch, and the comparator's tail and trim legs flow all the time, in reset
 as well. At ff_hot the stack alone draws 1.13 uA from VREF, because its subthreshold current
-grows steeply with temperature.
+grows steeply with temperature. CI's adc bench now averages over the four periods of its five
+conversions; the same run's first five conversions at tt, made by the model bench of that CI
+run, gave 84.7 nW and 92.9 nW with VDDD.
 
-VDDD adds 6.6 nW at tt, so the converter draws 87.8 nW from its three supplies together, and
-48 to 53 nW at ff_hot and ff_hot_wcs (same run). VDDD feeds the strobe gate and NAND2 latch of
-the decision path, the clock delay's buffer, the CMP receiver and the bench's clock buffer.
+VDDD adds 8.2 nW at tt, so the converter draws 92.8 nW from its three supplies together, and
+56 to 65 nW more at ff_hot and ff_hot_wcs (same run). VDDD feeds the clock buffer, the clock
+delay's two buffers, the strobe gate and NAND2 latch of the decision path and the CMP receiver.
 The controller runs as logic in Icarus and its own current, with that of its output cells that
-drive the control lines, is not simulated. The strobed latch itself draws 0.0196 pC a decision
+drive the control lines, is not simulated. The strobed latch itself draws 0.0195 pC a decision
 from VDDA at tt (memory bench, same run), about 0.16 nW at 8 decisions a conversion.
 
 | Block | Area | Source |
@@ -354,31 +401,39 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| adc | whole converter and controller, VREF through 200 Ohm, VIN through 100 kOhm, from a converged operating point; calibration, then 0.05, 0.27, 0.50, 0.73 and 0.95 V rising and the same five falling | worst error of the ten, calibration length, power, power with VDDD, worst tap at reset release, unsettled reads |
-| offset | comparator core, bias cell, sampling switch and decision latch, plates on VSS; the controller's search with one comparison a bit, then a bisection of the residual | offset before trim, trim code, residual, unsettled reads |
-| memory | as offset; ten comparisons 0.25 mV beyond the threshold on each side, with a strobe in every sampling cycle | disagreements, unsettled reads, decision path's charge a decision from VDDA |
+| adc | whole converter and controller, VREF through 200 Ohm, VIN through 100 kOhm, from a converged operating point; calibration, then 0.05, 0.27, 0.50, 0.73 and 0.95 V rising (the same five falling ran in the CI run of commit c192a33 and are left out of CI for its time) | worst error of the ten, calibration length, power, power with VDDD, worst tap at reset release, unsettled reads |
+| offset | comparator core, bias cell, sampling switch and decision latch, plates on VSS, with the analog top's clock buffer and clock_delay; CK 31.2 us before the strobe, each decision read at CLKD; the offset bisected at the reset code, the controller's search with one comparison a bit, then a bisection of the residual and one comparison 1 mV to each side of it | offset before trim, trim code, residual, unsettled reads of the core and of the latch, read margin, the core's decision time |
+| memory | as offset; six comparisons 0.25 mV beyond the threshold on each side, with a strobe in every sampling cycle | disagreements, unsettled reads, decision path's charge a decision from VDDA |
 | hold | sampling switch, sub-DAC and comparator firing, plates stepped 0.4 V each way | drift of X - XR |
 | noise | comparator core and bias cell in the integration phase, .noise | input-referred noise, an estimate |
 | taps | stack with the idle multiplexer's leakage | tap DNL, INL, stack current |
 | stack_powerup | stack from zero with VREF ramped | settling time of every tap to 0.1 LSB |
 | startup | bias cell from zero with a supply ramp | settling time of the bias current |
-| model | block runs of every cell, the model, and the whole converter at tt | code difference, ENOB |
+| model | block runs of every cell and the model; at tt the transistor codes of the adc bench's run in the same signoff run, or a run of its own when there is none | code difference, ENOB |
 | logic | controller reset test and the controller's bench around the model, in Icarus | unknown outputs, failures |
 | flow | controller through OpenROAD-flow-scripts on ihp-sg13g2, timed at slow and fast corners with a 5% derate | setup and hold slack, routing violations |
 
-Every bench that reads a comparator decision limits the time step through the evaluation
-(100 ns in the adc and offset benches, 50 ns in the memory bench). A read is settled only when
+Every bench that reads a comparator decision limits the time step to 100 ns through the
+evaluation. A read is settled only when
 OUTP and OUTN stand at least half the supply apart at the strobe, and DP and DN of the strobed
 latch are complementary within 10% of their rails at the controller's clock edge with CMP
-agreeing. The comparator benches have no controller, so they give that edge as a source
-3.5 ns after CLK, earlier than the clock delay gives it at any corner. Halving the step left the offset, trim code and residual of the offset bench unchanged at tt and ss_cold (100 ns against 50 ns) and the memory bench's threshold unchanged at tt (50 ns against 25 ns), in runs of this session without mismatch. The same check of the whole-ADC run is not made on the present design.
+agreeing. The comparator benches have no controller, so they fire CK 31.2 us before the strobe
+as the controller does, and take the strobe and the read from the analog top's own clock
+buffer and clock_delay, placed after the blocks under test so that those keep their mismatch
+draws. Every edge into a kit cell of the decision path is a few ns. Each value at an event is
+taken with `meas ... when`, `trig` and `targ`, or a vector index, never at a time printed
+through `$&`. Halving the step was checked on the present read path (scratch runs of
+`signoff sim` in the session of this datasheet's CI run): the offset bench at 50 ns against
+100 ns, samples 1 and 2 at tt and at ss_cold, gave the same offset before trim, trim code and
+residual in all four, with read margins and decision times within 0.1%; the memory bench at
+50 ns against 100 ns at tt gave the same threshold (0.516 mV), no disagreement either way, and
+0.01977 pC a decision both times. The same check of the whole-ADC run has not been made on the
+present design.
 
 Longer runs are kept outside CI and recorded in the README with their runs: the crossings of
-process, supply, temperature and passives (three of four meet every figure; fast devices at
-1.32 V and 70 C with slow passives miss the offset row with 3.78 mV), the soak (three of five
-samples at ss_cold within 0.94 LSB; two miss with 2.13 and 2.16 LSB in their first conversion,
-made before the stack had settled), offset drift, calibration noise, misuse, and the model's
-linearity.
+process, supply, temperature and passives, the offset before trim, the calibration with
+seeded noise, the soak, offset drift, misuse and the model's linearity. The README says which
+of them ran on the present design and which did not.
 
 Four faults are planted in copies of the project, each a patch that the run applies and that
 must make one row or check fail:

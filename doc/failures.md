@@ -126,6 +126,38 @@ In the CI run of commit 3776d14 the offset rows missed at ss_cold. With mismatch
 
 A scratch run after that CI run printed every comparison of ss_cold samples 1 to 4. The core's outputs stood 0.83 to 1.0 V apart at every strobe, so the core decides in time. In sample 4, though, every read found DP and DN both near 1.09 V, not yet resolved, 3.5 ns after CLK. That is the fixed edge at which the comparator benches read, while the analog top's own delay gives 11.9 ns at ss_cold. A second scratch run read the offset bench at the analog top's own delay (xdelay in place of the fixed edge, signoff sim with 30 samples at each corner, run in this session and not committed). At ss_cold it left only sample 13 over the limit (2.84 mV), and every one of its 15 unsettled reads came from the 11 runs with a stopped comparison. At tt, though, sample 12 then ended on trim code 47 with the residual at the 8 mV edge of its window, with no unsettled read, where the CI run had found code 61 and 0.16 mV. That is not understood, so the benches still read at 3.5 ns.
 
+The causes were found since, in the bench: the stops came from its clock buffer on a 100 ns ramp, and the unsettled reads from the fixed read edge and the 25 us strobe, in place of the controller's timing (The offset bench's own clock buffer stopped its runs; Comparator benches judged reads that the controller never makes).
+
 ## Whole-ADC reads at ff_hot
 
-In the same CI run, 30 of the 109 reads of the whole-ADC run at ff_hot found DP and DN both still precharged when CLKD rose, 4.0 ns after CLK, and CMP still held the previous decision. The core's outputs stood fully apart (1.29 V against 0 V) at the strobe. The ten codes were still correct (worst error 0.62 LSB), and ff_hot_wcs, with the same devices and a 9.3 ns delay from its slow passives, read none unsettled, as did tt and ss_cold. The strobed latch resolves such inputs in about 0.3 ns at ff_hot in a bench of its own, so either the rc delay with fast passives is too short for the strobe gate and latch in place, or the steps across the strobe edge are too long for the latch to regenerate in them. The cause is not found.
+In the same CI run, 30 of the 109 reads of the whole-ADC run at ff_hot found DP and DN both still precharged when CLKD rose, 4.0 ns after CLK, and CMP still held the previous decision. The core's outputs stood fully apart (1.29 V against 0 V) at the strobe. The ten codes were still correct (worst error 0.62 LSB), and ff_hot_wcs, with the same devices and a 9.3 ns delay from its slow passives, read none unsettled, as did tt and ss_cold. The strobed latch resolves such inputs in about 0.3 ns at ff_hot in a bench of its own, so either the rc delay with fast passives is too short for the strobe gate and latch in place, or the steps across the strobe edge are too long for the latch to regenerate in them. The cause was not found then; it was found since: the bench's reads at times that `$&` rounded (Reads at times that `$&` rounded).
+
+## Reads at times that `$&` rounded
+
+The adc, soak and misuse benches took each value at an event by passing the event's time through `$&` into `meas ... at=`, and `$&` prints six significant digits. Below 10 ms a read moved by up to 5 ns and above it by up to 50 ns. In the CI run of commit 3776d14 the adc bench at ff_hot counted 30 of 109 reads unsettled, and a review run of the same deck found none at the exact crossings: DP fell within 0.3 ns of CLK and stayed low through CLKD, 4.9 ns after it, while the rounded time of read 7 fell before the strobe. Above 10 ms the same rounding put every read 28 to 44 ns late, where a latch far too slow for the delay would still pass. Every value at an event is now taken with `meas ... when`, with `trig` and `targ` from the strobe, or at a vector index, and the noise bench keeps its trip time as a vector and reads its later runs there by interpolation (0.5175947 against 0.5175946 mV at tt, scratch runs of the two versions of the bench). The unit case tests/cases/decision_reads.sp has DP settle 2 ns after CLKD at 12 ms and counts that read unsettled.
+
+## The offset bench's own clock buffer stopped its runs
+
+12 of the 30 offset runs at ss_cold in the CI run of commit 3776d14 stopped with timestep too small at the strobe edge. A review run found the cause in the bench: its CLK buffer, a kit cell, was driven by a 100 ns ramp. With that buffer left in place on a node of its own and CLK driven from a 10 ns ramp, the same draw ran with no stop. Every edge into a kit cell of the decision path in a bench is now a few ns: CLK and CK come from 2 ns ramps through kit buffers, and the adc bench's bridge for CK has 5 ns edges. The clock delay's own buffers see the edge of their rc stage, the edge of the one-stage delay.
+
+## Comparator benches judged reads that the controller never makes
+
+The offset, memory, offset drift and calibration noise benches read the strobed latch on a fixed edge 3.5 ns after CLK and strobed 25 us after CK. The analog top reads at its clock delay, 11.9 ns after CLK at ss_cold with the one-stage delay, and the controller strobes about 31.2 us after CK, so those benches counted reads unsettled that the product never takes: at ss_cold a latch not yet resolved after 3.5 ns, and at ff_hot_wcs core outputs not yet half the supply apart after 25 us. The benches now fire CK 31.2 us before the strobe and read at CLKD of a clock_delay instance behind a kit buffer, both after the blocks under test so that the blocks keep their mismatch draws, and they count the core (outputs half the supply apart at the strobe) and the latch (at its rails at the read) apart. In scratch runs of these benches on the 12 fF core, 12 samples at ss_cold and 17 at ff_hot_wcs, every run finished and no read was unsettled, with residuals of 0.03 to 0.47 mV.
+
+Because mismatch draws follow the instance order, the earlier scratch run that read the offset bench at the analog top's delay had other draws than CI under the same sample numbers. Its tt sample 12 (trim code 47, residual at the 8 mV edge) is a circuit that the present benches no longer draw, and it was not reproduced.
+
+## Clock delay too short with fast passives
+
+The one-stage rc delay gave 6.5 ns at slow devices, 1.08 V and 0 C with bcs passives, against the strobed latch's 4.1 ns from core outputs only half the supply apart: a read margin of 1.6, because the rc shortens with the passives while the latch does not. It also sat inside the analog top's file, and the strobe gate and the delay took CLK without a buffer, so a slow product clock could cross their thresholds at different times. clock_delay is now a leaf cell of two rhigh and cap_cmim stages, each into a kit buffer: 13.2 ns at that crossing, 23.9 ns at ss_cold, 16.0 ns at tt, 9.9 ns at ff_hot and 18.7 ns at ff_hot_wcs (the delay alone behind a kit buffer, no mismatch, scratch runs). One kit buffer at the analog top's CLK input feeds the strobe gate and the delay. With the real core the latch resolves in a fraction of a nanosecond, because the core's outputs stand at the rails at the strobe, so the read margin that the offset bench prints is far above 2 (58 or more in the scratch runs above).
+
+## Winning output short of half the supply at ff_hot_wcs
+
+With the controller's timing the offset bench still read 6 comparisons of two ff_hot_wcs samples unsettled (review run of the CI decks of commit 5638a5f). The strobed latch and CMP were right, but the core's winning output stood at 0.636 to 0.648 V at the strobe, under half of 1.32 V. It follows its integration node, and at fast devices, 70 C and slow passives the bias is least and the leakage most, so the node climbed only to about half the supply in the half cycle. The drawn legs add about 70 fF of wiring to each integration node, and the 24 fF capacitors on top of that made the node slow. The first fix was 12 fF capacitors and a 6 nA bias in place of 5 nA: in scratch runs the winner stood at least 0.83 V over nine draws. The offset bench's new decision time then showed the core still too slow there: at 1 mV of overdrive after trim it took 10.9 to 15.7 us over 17 samples at ff_hot_wcs (scratch run stopped for the next change), more than half of the 31.2 us from CK to the strobe in sample 6. The capacitors are now about 2 fF, the kit's smallest practical cap_cmim; the same deck of sample 6, with only the capacitors' size changed, took 13.98 us (14.68 us with 6 fF). More bias would have cost power, which the 6 nA already brings closer to the 100 nW limit at tt. The core's noise estimate rose from 0.66 mV at ss_cold with 24 fF (CI run of commit 3776d14) to at most 0.73 mV with 2 fF (core_noise of the comparator_core configuration, scratch run of the present layout).
+
+## Hold bench stopped where the plates moved as CK fell
+
+After the 2 fF integration capacitors, the hold bench at tt stopped with timestep too small at 375.25 us, at the node that drives the sampling switch, where the plates leave VIN for B on 100 ns ramps into kit buffers and CK falls 250 ns later (signoff sim of the hold bench at tt, this session). Its plate and sample drives were the last kit buffers in a bench still on 100 ns ramps. With 5 ns edges the same run finished with 0.147 mV of drift, and ss_cold, ff_hot and ff_hot_wcs gave 0.167, 0.664 and 0.085 mV (scratch runs of the hold bench, no mismatch). The drift at ff_hot is larger than the 0.429 mV of the old core with slow edges, and stays under the 1 mV limit.
+
+## CI past its time with the controller's timing
+
+With the controller's timing and the extracted core, one comparison of the offset bench takes about 11 s of CPU (about 830 time points on some 300 devices, 248 of them the core's extracted transistors, each unit of a trim leg its own device), so an offset run of 21 comparisons took 229 to 248 s in a CI run of this session, stopped after 17 minutes. With the whole-ADC runs, the model bench's block and whole-ADC runs and a memory run of 12.7 minutes a corner, the runs came to about 810 CPU-minutes, over 100 minutes on 8 cores against the 90-minute limit. The step could not be doubled: at 200 ns the offset bench read one comparison of ff_hot sample 2 unsettled with a read margin of 0.08, and residuals moved by 62.5 uV (scratch runs at four corners against the same samples at 100 ns), so 100 ns stays. The hold bench's drift also moves with its step (0.664 mV at ff_hot with 50 ns, 1.084 mV with 100 ns, scratch runs), so it keeps 50 ns. The cuts instead: the offset bench no longer bisects the offset before trim (six comparisons a run; the model bench's threshold runs of the same circuit and draws give it), bisects the residual to 125 uV in place of 62.5 uV, and the memory bench repeats six decisions a side in place of ten and runs at 100 ns. An offset run is now 14 comparisons and a memory run about 5.5 minutes. The CI run of commit c192a33 that followed showed the whole-ADC runs as the larger part: they took about 8 CPU-minutes a simulated millisecond, twice the 3.2 to 3.5 minutes of the CI run of commit 3776d14, so each ten-conversion run (14.2 ms) took 124 to 132 minutes and CI 136 minutes (the last quarter of it on a machine shared with other runs). A profile of 0.4 ms at tt put about 250 time points in the 30 ns after each clock edge, against about 290 for the rest of a half cycle at the 100 ns step limit; a 2 ns CLK edge in place of 20 ns changed neither count, so the points come from the circuit's own events at each edge (the strobe, the two rc stages of clock_delay into their kit buffers, the controller's bridges and the switches), not from the bench's edge. CI's adc bench now converts the five inputs rising only (9.2 ms), the run that the model bench already made at tt; the falling five are left out of CI. In the CI run of commit c192a33 each falling code equalled its rising twin but for 0.50 V at ss_cold, which read 128 rising and 127 falling, both within 0.5 LSB of the ideal 128.0. The model bench now takes its transistor codes at tt from the adc bench's run in place of its own copy of it. That leaves CI at about 100 minutes by the CPU times of that run, still over its 90: the clock edges' cost in the whole-ADC runs is the next thing to cut.
