@@ -50,7 +50,7 @@ def test_unsettled_run_and_window_edge_are_marked(tmp_path):
     })
     lines = offset_tables.offset_table(offset_tables.offset_runs(folder, 2))
     sample1, sample2 = lines[2].split(" | "), lines[3].split(" | ")
-    assert sample2[4] == "0.16 *"
+    assert sample2[4] == "0.15625 *"
     assert sample1[5:7] == ["69", "at the window's edge"]
 
 
