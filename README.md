@@ -65,8 +65,10 @@ first 9.2 ms of c192a33's, with the same circuit, steps and events, so its codes
 calibration and taps are those of the first five conversions below, and its power is
 averaged over four conversion periods in place of nine. The model bench takes its transistor
 codes at tt from that adc run in place of making the same run again. Its own CI has not been
-run here; a run of the adc and model benches at tt on it (`signoff sim`, this session) gave
-FINAL_TT. With the CPU times of c192a33 below, its CI should take about 100 minutes, still
+run here. A run of its adc and model benches together at tt (`signoff sim`, this session) was
+started to check both changes; its model bench had its block runs and model codes (12, 69,
+127, 186, 243) and was waiting on the adc bench's run, which had not ended after 86 minutes on
+a shared machine when the session ended, so that check is unfinished. With the CPU times of c192a33 below, its CI should take about 100 minutes, still
 over the 90-minute limit; that is listed in signoff/pending.
 
 Transistor figures come from the whole circuit with the comparator core extracted from its
@@ -139,7 +141,27 @@ before trim and calibration noise runs of this section ran in this session on th
 benches of the CI run of commit c192a33 (make targets as of commit 4615e2c, offset before trim
 as of 67c7090), sharing the 8 cores with the end of that CI run.
 
-CROSSINGS_TEXT
+**Crossings** (`make crossings`, no mismatch, this session). The shortest bench of each block
+at the four crossings that the specification's ranges allow, every run finished:
+
+| Figure | Limit | ss, 1.08 V, 0 C, wcs | ff, 1.08 V, 70 C, bcs | ss, 1.08 V, 0 C, bcs | ff, 1.32 V, 70 C, wcs |
+|---|---|---|---|---|---|
+| Tap DNL | at most 0.9 LSB | 0.0019 LSB | 0.0002 LSB | 0.0019 LSB | 0.0003 LSB |
+| Stack settling | at most 20 ms | 10.4 ms | 0.013 ms | 8.45 ms | 0.017 ms |
+| Bias start-up | at most 100 us | 58.5 us | 27.3 us | 36.1 us | 39.9 us |
+| Hold drift | at most 1 mV | 0.167 mV | 0.418 mV | 0.108 mV | 0.085 mV |
+| Memory disagreements, six decisions a side | 0 | 0 | 0 | 0 | 0 |
+| Decision charge from VDDA | | 0.0115 pC | 0.110 pC | 0.0116 pC | 0.128 pC |
+| Offset residual after the trim search | at most 1.9 mV | 0.1875 mV (code 65) | 0.3125 mV (code 64) | 0.1875 mV (code 65) | 0.3125 mV (code 64) |
+| Unsettled reads, offset and memory | 0 | 0 | 0 | 0 | 0 |
+| Read margin, least of the offset search | at least 2 | 61.9 | 41.3 | 34.5 | 102.9 |
+| Core's decision time at 1 mV after trim | at most 15.6 us | 9.75 us | 4.46 us | 5.98 us | 11.01 us |
+| Noise, an estimate | at most 1.0 mV | 0.733 mV | 0.498 mV | 0.796 mV | 0.512 mV |
+
+Slow devices at 1.08 V and 0 C with bcs passives, where the one-stage clock delay left a read
+margin of 1.6 in the review, now give 34.5: the two-stage delay is longer there, and the
+latch resolves in a fraction of a nanosecond from core outputs at the rails. Every figure is
+met, so the crossings leave signoff/pending.
 
 **Soak** (`make soak`, ss_cold, 5 mismatch samples) has not run on the present design. One
 whole-ADC run of ten conversions takes about two CPU-hours on it (Results), so its five
@@ -148,7 +170,21 @@ the old decision latch and from an operating point that fell back to a transient
 with 2.13 and 2.16 LSB in samples 3 and 5, from conversions made while tap 4 still stood 19 mV
 low. It stays listed in signoff/pending.
 
-CALNOISE_TEXT
+**Offset before trim** (`make offset-before`, tt and ss_cold, 30 mismatch samples each, this
+session). The offset bench's circuit, instances and seeds bisected to 1 mV at the reset code
+with the quarter leg off, so sample N is CI's offset sample N: -9.5 to 6.5 mV at tt (standard
+deviation 3.1 mV) and -8.5 to 6.5 mV at ss_cold (2.8 mV), every run finished, no unsettled
+read, read margin at least 58.4. The configuration outside CI has no ff_hot or ff_hot_wcs
+corner, so those two corners have no figure before trim; that is listed in signoff/pending.
+
+**Calibration noise** (`make calibration-noise`, tt, no mismatch, seeded comparator noise of
+0.545 mV rms and kT/C noise, the controller's three and seven votes, this session). Seeds 1 to
+4 ran through the make target and seeds 5 to 23 through the same `signoff sim` command with
+those seeds, into folders of their own; seeds 24 to 30 had not finished when the session
+ended. The 23 calibrations finished with no unsettled read, on trim codes 62 to 65, leaving
+0.22 to 0.97 mV (seed 22 on code 62 with 0.97 mV, every other seed on 64 or 65 with 0.53 or
+0.22 mV); the votes of one bit disagreed 0 to 3 times a calibration. The row stays in
+signoff/pending until all 30 seeds have run.
 
 **Model linearity** (`make model-linearity`, 30 mismatch samples at tt, ss_cold and ff_hot) has
 not run on the present design: its 90 block runs take about 14 CPU-hours on it (9 minutes a

@@ -91,8 +91,8 @@ delayed clock.
 | Cycle | Action |
 |---|---|
 | 15 | DOUT and DONE of the previous conversion, plates to VIN, switches closed (track) |
-| 1 | switches open, VIN held on X, plates still on VIN |
-| 2 | plates to bus A, bus A precharged to VIN |
+| 1 | -6.5 | switches open, VIN held on X, plates still on VIN | -5.5 |
+| 2 | 0.5 | plates to bus A, bus A precharged to VIN | 0.5 |
 | 3 to 10 | four MSBs, two cycles each: the trial tap on bus A and the comparator fired, then the decision and a new precharge |
 | 11 | the segment's lower end on bus A and upper end on bus B, the first LSB fired |
 | 12 to 14 | three LSBs, one cycle each |
@@ -189,7 +189,7 @@ rising and then falling; CI now makes the five rising only (README, Results).
 | Worst tap at RST_N release against its operating point | at most 0.1 LSB | 0.0004 LSB | 0.0004 LSB | 0.00002 LSB | 0.00002 LSB | extracted |
 | Residual offset after calibration, 30 samples | at most 1.9 mV | 0.0625 to 0.4375 mV | 0.0625 to 0.4375 mV | 0.0625 to 0.4375 mV | 0.0625 to 0.4375 mV | extracted |
 | Trim code found, same samples (reset code 64) | | 53 to 77 | 52 to 77 | 56 to 72 | 53 to 74 | extracted |
-| Offset before trim, same draws | | OB_TT | OB_SS | not run | not run | extracted, make offset-before |
+| Offset before trim, same draws | | -9.5 to 6.5 mV, sd 3.1 mV | -8.5 to 6.5 mV, sd 2.8 mV | not run | not run | extracted, make offset-before |
 | Read margin, least over the offset search, 30 samples | at least 2 | 63.5 | 58.4 | 54.2 | 91.7 | extracted |
 | Core's decision time at 1 mV after trim, slowest of 30 samples | at most 15.6 us | 7.85 us | 10.98 us | 6.49 us | 15.09 us | extracted |
 | Comparator input-referred noise, an estimate from .noise | at most 1.0 mV | 0.545 mV | 0.733 mV | 0.480 mV | 0.512 mV | extracted |
@@ -215,47 +215,51 @@ Every row is met at every corner that it names.
 
 The trim code that the calibration found and the residual after calibration (mV, the centre
 of the residual bisection's last 0.125 mV step) of every mismatch sample, from the offset bench
-in the CI run of commit c192a33 (extracted core). The table is the output of
-doc/offset_tables.py on that run's folder. A star would mark a run with an unsettled read; there
-is none.
+in the CI run of commit c192a33 (extracted core), and at tt and ss_cold the offset before trim
+of the same draws (below). The trim and residual columns are the output of doc/offset_tables.py
+on that run's folder; the two columns before trim are typed in from the logs of make
+offset-before. A star would mark a run with an unsettled read; there is none.
 
-| Sample | tt trim | tt after | ss_cold trim | ss_cold after | ff_hot trim | ff_hot after | ff_hot_wcs trim | ff_hot_wcs after |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 73 | 0.1875 | 73 | 0.0625 | 71 | 0.1875 | 73 | 0.1875 |
-| 2 | 61 | 0.3125 | 61 | 0.3125 | 69 | 0.1875 | 69 | 0.1875 |
-| 3 | 77 | 0.1875 | 77 | 0.3125 | 72 | 0.3125 | 72 | 0.1875 |
-| 4 | 71 | 0.0625 | 72 | 0.1875 | 68 | 0.4375 | 70 | 0.1875 |
-| 5 | 66 | 0.1875 | 65 | 0.0625 | 59 | 0.3125 | 58 | 0.0625 |
-| 6 | 61 | 0.3125 | 60 | 0.4375 | 61 | 0.0625 | 60 | 0.4375 |
-| 7 | 66 | 0.3125 | 67 | 0.0625 | 61 | 0.4375 | 60 | 0.1875 |
-| 8 | 66 | 0.4375 | 67 | 0.4375 | 57 | 0.1875 | 53 | 0.0625 |
-| 9 | 61 | 0.1875 | 62 | 0.3125 | 60 | 0.3125 | 60 | 0.4375 |
-| 10 | 65 | 0.4375 | 64 | 0.3125 | 62 | 0.0625 | 61 | 0.3125 |
-| 11 | 65 | 0.0625 | 66 | 0.0625 | 70 | 0.0625 | 72 | 0.3125 |
-| 12 | 60 | 0.3125 | 60 | 0.3125 | 70 | 0.3125 | 74 | 0.1875 |
-| 13 | 64 | 0.1875 | 63 | 0.0625 | 60 | 0.1875 | 60 | 0.0625 |
-| 14 | 66 | 0.3125 | 66 | 0.1875 | 69 | 0.3125 | 74 | 0.1875 |
-| 15 | 64 | 0.0625 | 64 | 0.1875 | 62 | 0.4375 | 63 | 0.0625 |
-| 16 | 64 | 0.0625 | 65 | 0.0625 | 67 | 0.1875 | 68 | 0.4375 |
-| 17 | 65 | 0.0625 | 64 | 0.0625 | 61 | 0.1875 | 60 | 0.0625 |
-| 18 | 59 | 0.0625 | 58 | 0.1875 | 65 | 0.3125 | 67 | 0.1875 |
-| 19 | 62 | 0.3125 | 62 | 0.0625 | 60 | 0.3125 | 59 | 0.0625 |
-| 20 | 68 | 0.4375 | 68 | 0.0625 | 67 | 0.0625 | 66 | 0.0625 |
-| 21 | 61 | 0.1875 | 61 | 0.1875 | 66 | 0.1875 | 67 | 0.1875 |
-| 22 | 53 | 0.0625 | 52 | 0.0625 | 56 | 0.1875 | 56 | 0.0625 |
-| 23 | 65 | 0.0625 | 66 | 0.1875 | 66 | 0.1875 | 66 | 0.0625 |
-| 24 | 69 | 0.0625 | 68 | 0.4375 | 61 | 0.0625 | 59 | 0.1875 |
-| 25 | 55 | 0.1875 | 54 | 0.3125 | 57 | 0.3125 | 54 | 0.4375 |
-| 26 | 60 | 0.3125 | 59 | 0.3125 | 56 | 0.1875 | 55 | 0.0625 |
-| 27 | 61 | 0.1875 | 60 | 0.1875 | 60 | 0.0625 | 59 | 0.0625 |
-| 28 | 62 | 0.0625 | 62 | 0.0625 | 68 | 0.1875 | 70 | 0.3125 |
-| 29 | 64 | 0.0625 | 65 | 0.1875 | 61 | 0.3125 | 59 | 0.0625 |
-| 30 | 61 | 0.0625 | 59 | 0.1875 | 60 | 0.0625 | 59 | 0.3125 |
+| Sample | tt before | tt trim | tt after | ss_cold before | ss_cold trim | ss_cold after | ff_hot trim | ff_hot after | ff_hot_wcs trim | ff_hot_wcs after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -6.5 | 73 | 0.1875 | -5.5 | 73 | 0.0625 | 71 | 0.1875 | 73 | 0.1875 |
+| 2 | 0.5 | 61 | 0.3125 | 0.5 | 61 | 0.3125 | 69 | 0.1875 | 69 | 0.1875 |
+| 3 | -9.5 | 77 | 0.1875 | -8.5 | 77 | 0.3125 | 72 | 0.3125 | 72 | 0.1875 |
+| 4 | -5.5 | 71 | 0.0625 | -4.5 | 72 | 0.1875 | 68 | 0.4375 | 70 | 0.1875 |
+| 5 | -1.5 | 66 | 0.1875 | -0.5 | 65 | 0.0625 | 59 | 0.3125 | 58 | 0.0625 |
+| 6 | 0.5 | 61 | 0.3125 | 0.5 | 60 | 0.4375 | 61 | 0.0625 | 60 | 0.4375 |
+| 7 | -2.5 | 66 | 0.3125 | -2.5 | 67 | 0.0625 | 61 | 0.4375 | 60 | 0.1875 |
+| 8 | -2.5 | 66 | 0.4375 | -2.5 | 67 | 0.4375 | 57 | 0.1875 | 53 | 0.0625 |
+| 9 | 1.5 | 61 | 0.1875 | 0.5 | 62 | 0.3125 | 60 | 0.3125 | 60 | 0.4375 |
+| 10 | -1.5 | 65 | 0.4375 | -0.5 | 64 | 0.3125 | 62 | 0.0625 | 61 | 0.3125 |
+| 11 | -0.5 | 65 | 0.0625 | -1.5 | 66 | 0.0625 | 70 | 0.0625 | 72 | 0.3125 |
+| 12 | 1.5 | 60 | 0.3125 | 1.5 | 60 | 0.3125 | 70 | 0.3125 | 74 | 0.1875 |
+| 13 | -0.5 | 64 | 0.1875 | 0.5 | 63 | 0.0625 | 60 | 0.1875 | 60 | 0.0625 |
+| 14 | -2.5 | 66 | 0.3125 | -1.5 | 66 | 0.1875 | 69 | 0.3125 | 74 | 0.1875 |
+| 15 | -0.5 | 64 | 0.0625 | -0.5 | 64 | 0.1875 | 62 | 0.4375 | 63 | 0.0625 |
+| 16 | -0.5 | 64 | 0.0625 | -0.5 | 65 | 0.0625 | 67 | 0.1875 | 68 | 0.4375 |
+| 17 | -0.5 | 65 | 0.0625 | -0.5 | 64 | 0.0625 | 61 | 0.1875 | 60 | 0.0625 |
+| 18 | 2.5 | 59 | 0.0625 | 2.5 | 58 | 0.1875 | 65 | 0.3125 | 67 | 0.1875 |
+| 19 | 0.5 | 62 | 0.3125 | 0.5 | 62 | 0.0625 | 60 | 0.3125 | 59 | 0.0625 |
+| 20 | -3.5 | 68 | 0.4375 | -2.5 | 68 | 0.0625 | 67 | 0.0625 | 66 | 0.0625 |
+| 21 | 1.5 | 61 | 0.1875 | 0.5 | 61 | 0.1875 | 66 | 0.1875 | 67 | 0.1875 |
+| 22 | 6.5 | 53 | 0.0625 | 6.5 | 52 | 0.0625 | 56 | 0.1875 | 56 | 0.0625 |
+| 23 | -1.5 | 65 | 0.0625 | -1.5 | 66 | 0.1875 | 66 | 0.1875 | 66 | 0.0625 |
+| 24 | -3.5 | 69 | 0.0625 | -3.5 | 68 | 0.4375 | 61 | 0.0625 | 59 | 0.1875 |
+| 25 | 4.5 | 55 | 0.1875 | 4.5 | 54 | 0.3125 | 57 | 0.3125 | 54 | 0.4375 |
+| 26 | 1.5 | 60 | 0.3125 | 1.5 | 59 | 0.3125 | 56 | 0.1875 | 55 | 0.0625 |
+| 27 | 0.5 | 61 | 0.1875 | 1.5 | 60 | 0.1875 | 60 | 0.0625 | 59 | 0.0625 |
+| 28 | 0.5 | 62 | 0.0625 | 0.5 | 62 | 0.0625 | 68 | 0.1875 | 70 | 0.3125 |
+| 29 | -0.5 | 64 | 0.0625 | -0.5 | 65 | 0.1875 | 61 | 0.3125 | 59 | 0.0625 |
+| 30 | 1.5 | 61 | 0.0625 | 2.5 | 59 | 0.1875 | 60 | 0.0625 | 59 | 0.3125 |
 
-The offset bench no longer bisects the offset before trim, to keep CI within its time (Design
-failures, CI past its time). The model bench's threshold runs use the offset bench's circuit,
-instances and seeds, so its sample N is the same draw as the offset bench's sample N, and they
-give the offset before trim of each sample (Real-number model).
+The offset before trim (mV, at the reset code with the quarter leg off, the centre of the last
+1 mV step) comes from `make offset-before`, run in this session: the offset bench's circuit,
+instances and seeds, bisected at the reset code, so its sample N is the CI offset bench's
+sample N. CI's offset bench no longer bisects it, to keep CI within its time (Design failures,
+CI past its time), and the configuration outside CI has only tt and ss_cold of the four
+corners, so ff_hot and ff_hot_wcs have no figure before trim. Every one of those 60 runs
+finished with no unsettled read.
 
 ![Trim codes and residual offsets](figures/offset_histogram.png)
 
