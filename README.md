@@ -65,10 +65,12 @@ first 9.2 ms of c192a33's, with the same circuit, steps and events, so its codes
 calibration and taps are those of the first five conversions below, and its power is
 averaged over four conversion periods in place of nine. The model bench takes its transistor
 codes at tt from that adc run in place of making the same run again. Its own CI has not been
-run here. A run of its adc and model benches together at tt (`signoff sim`, this session) was
-started to check both changes; its model bench had its block runs and model codes (12, 69,
-127, 186, 243) and was waiting on the adc bench's run, which had not ended after 86 minutes on
-a shared machine when the session ended, so that check is unfinished. With the CPU times of c192a33 below, its CI should take about 100 minutes, still
+run here. A run of its adc and model benches together at tt (`signoff sim` on commit c988cac's
+benches, this session) checked both changes: the adc bench read 12, 69, 128, 187, 243 (worst
+0.62 LSB), 60.9 calibration cycles, 84.7 nW and 92.9 nW with VDDD, no unsettled read and a
+read margin of 67.1, in 87 minutes on a shared machine, and the model bench took its
+transistor codes from that run (code difference 1 LSB, ENOB 7.68 bit). Every row that the two
+benches hold was met at tt. The other three corners of it have not run. With the CPU times of c192a33 below, its CI should take about 100 minutes, still
 over the 90-minute limit; that is listed in signoff/pending.
 
 Transistor figures come from the whole circuit with the comparator core extracted from its
