@@ -109,8 +109,8 @@ let slowest_decision = 0
 * threshold. The window reaches past the 1.9 mV limit, and a residual in its outer step
 * (above 1.875 mV) is printed as the 2 mV edge, which fails the row.
 * The offset before trim is not bisected here: six more comparisons in each of the 120 runs
-* would take CI past its 90 minutes. The model bench's threshold runs give it for each
-* mismatch sample (make model-linearity).
+* would take CI past its 90 minutes. benches/offset_before.sp, with this circuit and its
+* draws, bisects it outside CI (make offset-before).
 let phase = 1
 let lower = -2m
 let upper = 2m
